@@ -1,0 +1,106 @@
+comparator offset and resolution with its sequencer load
+
+.include bench/conditions.spice
+.include netlist/sar_comparator.spice
+.include netlist/sar_sequencer.spice
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 {vdd}
+xref vrefp vrefn vcm 0 bench_references
+
+* CLOCK
+* 3 ns period, 1.5 ns of evaluation, first rising edge at 3 ns
+.param period=3n start=3n
+vclk clk_src 0 pulse(0 {vdd} {start - 0.1n} 100p 100p {period/2 - 100p} {period})
+xclkbuf clk_src clkc vdd 0 bench_buffer
+
+* INPUT
+* A ramp of 0.5 mV a cycle from -16 mV to +16 mV over 64 cycles, then single
+* decisions at +1, -1, +0.1 and -0.1 mV in cycles 64 to 67.
+.param vstep=0.5m vlow=-16m
+.param tramp0={start - period/2} tramp1={start + 63.5*period}
+.param tcase0={start + 63.75*period} tcase1={start + 64.75*period}
+.param tcase2={start + 65.75*period} tcase3={start + 66.75*period}
+vinp srcp 0 pwl(0 {vcm_v + vlow/2} {tramp0} {vcm_v + vlow/2} {tramp1} {vcm_v - vlow/2}
++ {tcase0} {vcm_v - vlow/2} {tcase0 + 50p} {vcm_v + 0.5m} {tcase1} {vcm_v + 0.5m} {tcase1 + 50p} {vcm_v - 0.5m}
++ {tcase2} {vcm_v - 0.5m} {tcase2 + 50p} {vcm_v + 0.05m} {tcase3} {vcm_v + 0.05m} {tcase3 + 50p} {vcm_v - 0.05m})
+vinn srcn 0 pwl(0 {vcm_v - vlow/2} {tramp0} {vcm_v - vlow/2} {tramp1} {vcm_v + vlow/2}
++ {tcase0} {vcm_v + vlow/2} {tcase0 + 50p} {vcm_v - 0.5m} {tcase1} {vcm_v - 0.5m} {tcase1 + 50p} {vcm_v + 0.5m}
++ {tcase2} {vcm_v + 0.5m} {tcase2 + 50p} {vcm_v - 0.05m} {tcase3} {vcm_v - 0.05m} {tcase3 + 50p} {vcm_v + 0.05m})
+rsrcp srcp inp 100
+rsrcn srcn inn 100
+* top plate stand-in, about the 0.7 pF array of one side
+xctopp inp 0 sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xctopn inn 0 sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+
+* DEVICE UNDER TEST AND ITS LOAD
+* The sequencer takes outp, outn and ready as in the converter. Its own clkc output
+* drives the comparator clock load on a separate net.
+vtrk track_src 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)
+xtrkbuf track_src track vdd 0 bench_buffer
+xcomp inp inn clkc outp outn ready vdd 0 sar_comparator
+xseq track ready outp outn seqclkc dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 done vdd 0 sar_sequencer
+xdummy inp inn seqclkc dumpp dumpn dumrdy vdd 0 sar_comparator
+
+.save v(clkc) v(outp) v(outn) v(ready) v(vdd)
+.tran 50p 206n
+
+.control
+set num_threads=1
+run
+let vh = mean(v(vdd)) / 2
+let tstart = 3n
+let period = 3n
+let tend = tstart + 68 * period
+let late = time gt tend - period / 4
+let wrong = 0
+
+* OFFSET
+* The first cycle that decides outp marks the trip point, placed half a step below
+* the input of that cycle.
+let outpaux = v(outp) * (1 - late) + 2 * vh * late
+meas tran tflip when outpaux=vh rise=1
+let cycle = floor((tflip - tstart) / period)
+let offset = -16m + (cycle + 0.5) * 0.5m - 0.25m
+let offset_mv = offset * 1e3
+echo "offset_mv = $&offset_mv"
+
+* A DECISION EVERY CYCLE
+let n = 0
+while n lt 68
+  let from = tstart + n * period
+  let to = from + period / 2
+  meas tran readymax max v(ready) from=$&from to=$&to
+  if readymax lt vh
+    let wrong = wrong + 1
+  end
+  let n = n + 1
+end
+
+* SMALL INPUTS
+let readyaux = v(ready) * (1 - late) + 2 * vh * late
+let decision = 0
+foreach n 64 65 66 67
+  let tclk = tstart + $n * period
+  let tsample = tclk + period / 2 - 0.1n
+  meas tran outpat find v(outp) at=$&tsample
+  if ($n eq 64) or ($n eq 66)
+    if outpat lt vh
+      let wrong = wrong + 1
+    end
+  else
+    if outpat gt vh
+      let wrong = wrong + 1
+    end
+  end
+  let tclkfrom = tclk - 0.3n
+  meas tran tedge when v(clkc)=vh rise=1 td=$&tclkfrom
+  meas tran tready when readyaux=vh rise=1 td=$&tedge
+  let decision_ns = (tready - tedge) * 1e9
+  echo "decision_case$n = $&decision_ns"
+end
+echo "wrong_decisions = $&wrong"
+.endc
+
+.end

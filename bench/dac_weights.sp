@@ -1,0 +1,109 @@
+dac_weights: half-step of each bit of sar_cdac on floating top plates
+
+.include bench/conditions.spice
+.include netlist/sar_cdac.spice
+.include netlist/sar_comparator.spice
+
+.csparam half_vdd={vdd/2}
+
+* SUPPLY AND REFERENCES
+vsupply vdd 0 {vdd}
+vground vss 0 0
+xrefs vrefp vrefn vcm vss bench_references
+
+* TOP-PLATE PRESET
+* Kit lvt transmission gates hold both top plates at vcm and open at 1.5 ns, before
+* the first step. Standard-Vt devices would barely pass vcm at ss, -40 C.
+vreset reset_s vss pwl(0 {vdd} 1.5n {vdd} 1.6n 0)
+vresetb resetb_s vss pwl(0 0 1.5n 0 1.6n {vdd})
+xbuf_reset reset_s reset vdd vss bench_buffer
+xbuf_resetb resetb_s resetb vdd vss bench_buffer
+xpresetn_p topp reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpresetp_p topp resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpresetn_n topn reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpresetp_n topn resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BIT STEPS
+* Bit k goes to its reference (dp high) for 4 ns from 3 ns + (7 - k) * 8 ns, the others at vcm.
+vdp7 dp7_s vss pulse(0 {vdd} 3n 100p 100p 3.9n 100n)
+vdp6 dp6_s vss pulse(0 {vdd} 11n 100p 100p 3.9n 100n)
+vdp5 dp5_s vss pulse(0 {vdd} 19n 100p 100p 3.9n 100n)
+vdp4 dp4_s vss pulse(0 {vdd} 27n 100p 100p 3.9n 100n)
+vdp3 dp3_s vss pulse(0 {vdd} 35n 100p 100p 3.9n 100n)
+vdp2 dp2_s vss pulse(0 {vdd} 43n 100p 100p 3.9n 100n)
+vdp1 dp1_s vss pulse(0 {vdd} 51n 100p 100p 3.9n 100n)
+xbuf_dp7 dp7_s dp7 vdd vss bench_buffer
+xbuf_dp6 dp6_s dp6 vdd vss bench_buffer
+xbuf_dp5 dp5_s dp5 vdd vss bench_buffer
+xbuf_dp4 dp4_s dp4 vdd vss bench_buffer
+xbuf_dp3 dp3_s dp3 vdd vss bench_buffer
+xbuf_dp2 dp2_s dp2 vdd vss bench_buffer
+xbuf_dp1 dp1_s dp1 vdd vss bench_buffer
+xbuf_dn7 vss dn7 vdd vss bench_buffer
+xbuf_dn6 vss dn6 vdd vss bench_buffer
+xbuf_dn5 vss dn5 vdd vss bench_buffer
+xbuf_dn4 vss dn4 vdd vss bench_buffer
+xbuf_dn3 vss dn3 vdd vss bench_buffer
+xbuf_dn2 vss dn2 vdd vss bench_buffer
+xbuf_dn1 vss dn1 vdd vss bench_buffer
+
+* DAC AND COMPARATOR LOAD
+xdac topp topn dp7 dp6 dp5 dp4 dp3 dp2 dp1 dn7 dn6 dn5 dn4 dn3 dn2 dn1 vrefp vrefn vcm vdd vss sar_cdac
+xbuf_clkc vss clkc vdd vss bench_buffer
+xcomparator topp topn clkc outp outn ready vdd vss sar_comparator
+
+.control
+save v(topp) v(topn) v(dp7)
+tran 10p 59n
+
+* WEIGHTS
+let diff = v(topp) - v(topn)
+meas tran before7 find diff at=3n
+meas tran after7 find diff at=6.9n
+meas tran before6 find diff at=11n
+meas tran after6 find diff at=14.9n
+meas tran before5 find diff at=19n
+meas tran after5 find diff at=22.9n
+meas tran before4 find diff at=27n
+meas tran after4 find diff at=30.9n
+meas tran before3 find diff at=35n
+meas tran after3 find diff at=38.9n
+meas tran before2 find diff at=43n
+meas tran after2 find diff at=46.9n
+meas tran before1 find diff at=51n
+meas tran after1 find diff at=54.9n
+let w7 = abs(after7 - before7)
+let w6 = abs(after6 - before6)
+let w5 = abs(after5 - before5)
+let w4 = abs(after4 - before4)
+let w3 = abs(after3 - before3)
+let w2 = abs(after2 - before2)
+let w1 = abs(after1 - before1)
+echo "w7 = $&w7"
+echo "w6 = $&w6"
+echo "w5 = $&w5"
+echo "w4 = $&w4"
+echo "w3 = $&w3"
+echo "w2 = $&w2"
+echo "w1 = $&w1"
+echo "7 $&w7" > weights.txt
+echo "6 $&w6" >> weights.txt
+echo "5 $&w5" >> weights.txt
+echo "4 $&w4" >> weights.txt
+echo "3 $&w3" >> weights.txt
+echo "2 $&w2" >> weights.txt
+echo "1 $&w1" >> weights.txt
+
+* Full scale is 256 LSB and the weights add up to 127 LSB, so it is 2 * (sum + w1).
+let full_scale_v = 2 * (w7 + w6 + w5 + w4 + w3 + w2 + w1 + w1)
+echo "full_scale_v = $&full_scale_v"
+
+* SETTLING OF THE 64-UNIT BIT TO 1/4 LSB
+let error7 = abs(diff - after7)
+meas tran edge7 when v(dp7)=$&half_vdd rise=1
+meas tran settled7 when error7=1.953e-3 fall=last from=3n to=6.9n
+let settle7_ns = (settled7 - edge7) * 1e9
+echo "settle7_ns = $&settle7_ns"
+.endc
+
+.end

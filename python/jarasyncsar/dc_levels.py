@@ -1,0 +1,59 @@
+"""Endpoint-fit error of the whole converter on the 32 DC levels, from the control's conversion log."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from jarasyncsar.levels import Schedule, code_middle, level_codes, LSB  # noqa: E402
+from jarasyncsar.linearity import endpoint_error, worst  # noqa: E402
+from jarasyncsar.records import RecordError, emit, read_conversions, run_folder  # noqa: E402
+
+GAIN_RANGE = (0.8, 1.2)
+
+
+def judge(conversions, schedule):
+    """Figures of one run: max_error_lsb is nan, with a count that says why, when the run is not a fair test."""
+    expected = level_codes()
+    codes = {}
+    off_schedule = 0
+    for conversion in conversions:
+        index = schedule.conversion_at(conversion.closed_ns)
+        if index is None or index < 1:
+            off_schedule += 1
+            continue
+        codes[index - 1] = conversion
+    present = [level for level in range(len(expected)) if level in codes]
+    timeouts = sum(conversion.timeout for conversion in codes.values())
+    figures = {"conversions": len(present), "timeouts": timeouts, "off_schedule": off_schedule}
+    error, gain = math.nan, math.nan
+    if len(present) == len(expected):
+        levels = [code_middle(code) / LSB for code in expected]
+        errors, gain = endpoint_error(levels, [codes[level].code for level in range(len(expected))])
+        if timeouts == 0 and GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+            error = worst(errors)
+    figures["fit_gain"] = gain
+    figures["max_error_lsb"] = error
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rate", type=float, default=16.0, help="MS/s")
+    parser.add_argument("--log", help="conversion log (default: codes.txt in the run folder)")
+    args = parser.parse_args(argv)
+    try:
+        log = Path(args.log) if args.log else run_folder() / "codes.txt"
+        figures = judge(read_conversions(log), Schedule(args.rate))
+    except RecordError as error:
+        print(f"dc_levels: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        emit(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
