@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all rtl tables budget stimulus test run signoff clean
+.PHONY: all rtl tables budget stimulus stimulus-check test run signoff check clean
 
 all: rtl
 
@@ -38,3 +38,12 @@ signoff: rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# CONTINUOUS INTEGRATION
+check: rtl tables stimulus-check
+	cd python && $(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG); status=$$?; echo "== signoff/pending =="; cat signoff/pending; exit $$status
+
+stimulus-check:
+	@$(PYTHON) python/jarasyncsar/levels.py --out $(BUILD)/stimulus_check
+	@for file in $(BUILD)/stimulus_check/*.spice; do cmp -s $$file bench/$$(basename $$file) || { echo "bench/$$(basename $$file) is stale: make stimulus"; exit 1; }; done

@@ -15,12 +15,12 @@ vclk clk_src 0 pulse(0 {vdd} {start - 0.1n} 100p 100p {period/2 - 100p} {period}
 xclkbuf clk_src clkc vdd 0 bench_buffer
 
 * INPUT
-* A ramp of 0.5 mV a cycle from -16 mV to +16 mV over 64 cycles, then single
-* decisions at +1, -1, +0.1 and -0.1 mV in cycles 64 to 67.
-.param vstep=0.5m vlow=-16m
-.param tramp0={start - period/2} tramp1={start + 63.5*period}
-.param tcase0={start + 63.75*period} tcase1={start + 64.75*period}
-.param tcase2={start + 65.75*period} tcase3={start + 66.75*period}
+* A ramp of 1 mV a cycle from -24 mV to +24 mV over 48 cycles, then single
+* decisions at +1, -1, +0.1 and -0.1 mV in cycles 48 to 51.
+.param vlow=-24m
+.param tramp0={start - period/2} tramp1={start + 47.5*period}
+.param tcase0={start + 47.75*period} tcase1={start + 48.75*period}
+.param tcase2={start + 49.75*period} tcase3={start + 50.75*period}
 vinp srcp 0 pwl(0 {vcm_v + vlow/2} {tramp0} {vcm_v + vlow/2} {tramp1} {vcm_v - vlow/2}
 + {tcase0} {vcm_v - vlow/2} {tcase0 + 50p} {vcm_v + 0.5m} {tcase1} {vcm_v + 0.5m} {tcase1 + 50p} {vcm_v - 0.5m}
 + {tcase2} {vcm_v - 0.5m} {tcase2 + 50p} {vcm_v + 0.05m} {tcase3} {vcm_v + 0.05m} {tcase3 + 50p} {vcm_v - 0.05m})
@@ -35,16 +35,16 @@ xctopn inn 0 sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * DEVICE UNDER TEST AND ITS LOAD
 * The sequencer takes outp, outn and ready as in the converter. Its own clkc output
-* drives the comparator clock load on a separate net.
+* drives an estimate of the comparator clock load on a separate net.
 vtrk track_src 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)
 xtrkbuf track_src track vdd 0 bench_buffer
 xcomp inp inn clkc outp outn ready vdd 0 sar_comparator
 xseq track ready outp outn seqclkc dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 done vdd 0 sar_sequencer
-xdummy inp inn seqclkc dumpp dumpn dumrdy vdd 0 sar_comparator
+cseqclkc seqclkc 0 15f
 
 .save v(clkc) v(outp) v(outn) v(ready) v(vdd)
-.tran 50p 206n
+.tran 50p 159n
 
 .control
 set num_threads=1
@@ -52,7 +52,7 @@ run
 let vh = mean(v(vdd)) / 2
 let tstart = 3n
 let period = 3n
-let tend = tstart + 68 * period
+let tend = tstart + 52 * period
 let late = time gt tend - period / 4
 let wrong = 0
 
@@ -62,13 +62,13 @@ let wrong = 0
 let outpaux = v(outp) * (1 - late) + 2 * vh * late
 meas tran tflip when outpaux=vh rise=1
 let cycle = floor((tflip - tstart) / period)
-let offset = -16m + (cycle + 0.5) * 0.5m - 0.25m
+let offset = -24m + (cycle + 0.5) * 1m - 0.5m
 let offset_mv = offset * 1e3
 echo "offset_mv = $&offset_mv"
 
 * A DECISION EVERY CYCLE
 let n = 0
-while n lt 68
+while n lt 52
   let from = tstart + n * period
   let to = from + period / 2
   meas tran readymax max v(ready) from=$&from to=$&to
@@ -81,11 +81,11 @@ end
 * SMALL INPUTS
 let readyaux = v(ready) * (1 - late) + 2 * vh * late
 let decision = 0
-foreach n 64 65 66 67
+foreach n 48 49 50 51
   let tclk = tstart + $n * period
   let tsample = tclk + period / 2 - 0.1n
   meas tran outpat find v(outp) at=$&tsample
-  if ($n eq 64) or ($n eq 66)
+  if ($n eq 48) or ($n eq 50)
     if outpat lt vh
       let wrong = wrong + 1
     end

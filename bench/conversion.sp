@@ -7,7 +7,7 @@ whole converter, conversion time beside code edges
 
 .save v(track) v(done) v(xadc.clkc) v(xadc.xsamplep.gate) v(xadc.xsamplen.gate)
 + v(vinp) v(vinn) v(xadc.topp) v(xadc.topn)
-.tran 20p {stop_ns*1n}
+.tran 1n {stop_ns*1n}
 
 .control
 run

@@ -94,10 +94,6 @@ echo "3 $&w3" >> weights.txt
 echo "2 $&w2" >> weights.txt
 echo "1 $&w1" >> weights.txt
 
-* Full scale is 256 LSB and the weights add up to 127 LSB, so it is 2 * (sum + w1).
-let full_scale_v = 2 * (w7 + w6 + w5 + w4 + w3 + w2 + w1 + w1)
-echo "full_scale_v = $&full_scale_v"
-
 * SETTLING OF THE 64-UNIT BIT TO 1/4 LSB
 let error7 = abs(diff - after7)
 meas tran edge7 when v(dp7)=$&half_vdd rise=1

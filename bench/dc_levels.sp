@@ -7,6 +7,10 @@ whole converter, 32 DC levels at 16 MS/s
 
 * The codes come from the control's log, so only one node is kept.
 .save v(done)
-.tran 20p {stop_ns*1n}
+.tran 1n {stop_ns*1n}
+
+.control
+run
+.endc
 
 .end

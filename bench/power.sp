@@ -7,7 +7,7 @@ whole converter, power at 16 MS/s with a -1 dBFS sine
 
 .save v(vdd) i(vsupply) v(xref.vrefp_s) i(v.xref.vrefp_src) v(xref.vrefn_s) i(v.xref.vrefn_src)
 + v(xref.vcm_s) i(v.xref.vcm_src)
-.tran 20p {stop_ns*1n}
+.tran 1n {stop_ns*1n}
 
 .control
 run

@@ -52,15 +52,16 @@ xdac topp topn dp7 dp6 dp5 dp4 dp3 dp2 dp1 dn7 dn6 dn5 dn4 dn3 dn2 dn1 vrefp vre
 xbuf_clkc vss clkc vdd vss bench_buffer
 xcomparator topp topn clkc outp outn ready vdd vss sar_comparator
 
-* A sub-millivolt figure on 0.9 pF needs the tighter tolerance, and 50 ps steps keep the run short.
+* The default reltol moves this sub-millivolt figure by a few tenths of a millivolt,
+* so it is tightened. Steps of at most 50 ps keep the run short.
 .option reltol=1e-4
 
 .control
 save v(vdd) v(topp) v(topn) v(srcp) v(srcn) v(track) v(vinp) v(vinn)
 + v(xsamplerp.gate) v(xsamplerp.top) v(xsamplerp.bot) v(xsamplerp.ctl) v(xsamplerp.gateoff)
-+ v(xsamplerp.trackb) v(xsamplerp.trackd) v(xsamplerp.trackbd)
++ v(xsamplerp.trackb) v(xsamplerp.trackd) v(xsamplerp.delayb) v(xsamplerp.delay) v(xsamplerp.trackbd)
 + v(xsamplern.gate) v(xsamplern.top) v(xsamplern.bot) v(xsamplern.ctl) v(xsamplern.gateoff)
-+ v(xsamplern.trackb) v(xsamplern.trackd) v(xsamplern.trackbd)
++ v(xsamplern.trackb) v(xsamplern.trackd) v(xsamplern.delayb) v(xsamplern.delay) v(xsamplern.trackbd)
 tran 10p 150n 0 50p
 
 * SAMPLING ERROR
@@ -68,10 +69,11 @@ tran 10p 150n 0 50p
 let diff = v(topp) - v(topn)
 let open = v(srcp) - v(srcn)
 let error = diff - open
-meas tran close1 when v(track)=0.9 fall=2
-meas tran close2 when v(track)=0.9 fall=3
-meas tran close3 when v(track)=0.9 fall=4
-meas tran close4 when v(track)=0.9 fall=5
+let half = v(vdd)[0] / 2
+meas tran close1 when v(track)=$&half fall=2
+meas tran close2 when v(track)=$&half fall=3
+meas tran close3 when v(track)=$&half fall=4
+meas tran close4 when v(track)=$&half fall=5
 let read1 = close1 + 1n
 let read2 = close2 + 1n
 let read3 = close3 + 1n
@@ -107,37 +109,69 @@ let turnoff_ns = (gate_low - close4) * 1e9
 echo "turnoff_ns = $&turnoff_ns"
 
 * DEVICE STRESS
-* Largest gate-to-source or gate-to-drain voltage of any device of either sampler.
-* Gate to bulk is printed apart. The switch and the bottom-plate device have their
-* bulk on vss while their channel sits at vin, so their oxide sees gate to channel.
+* Largest gate-to-source or gate-to-drain voltage of any device of either sampler,
+* and the time that any of them spends above 1.95 V. Gate to bulk is printed apart:
+* the switch and the plate input device have their bulk on vss and their channel at
+* vin, so their oxide sees gate to channel.
 let vdd_v = v(vdd)
+let vss_v = 0 * vdd_v
 let over = 0 * vdd_v
 let stress_peak_v = 0
 let stress_gate_bulk_v = 0
 
-* side p
+* SIDE P
+* switch
 let peak = abs(v(xsamplerp.gate) - v(vinp))
 let term = abs(v(xsamplerp.gate) - v(topp))
 let peak = (peak + term + abs(peak - term)) / 2
+* plate input and reset
 let term = abs(v(xsamplerp.gate) - v(xsamplerp.bot))
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplerp.trackbd) - v(xsamplerp.bot))
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplerp.trackbd) - vss_v)
+let peak = (peak + term + abs(peak - term)) / 2
+* charging device
+let term = abs(v(xsamplerp.gate) - vdd_v)
 let peak = (peak + term + abs(peak - term)) / 2
 let term = abs(v(xsamplerp.gate) - v(xsamplerp.top))
 let peak = (peak + term + abs(peak - term)) / 2
-let term = abs(v(xsamplerp.gate) - vdd_v)
-let peak = (peak + term + abs(peak - term)) / 2
+* top-gate device and its control
 let term = abs(v(xsamplerp.ctl) - v(xsamplerp.top))
 let peak = (peak + term + abs(peak - term)) / 2
 let term = abs(v(xsamplerp.ctl) - v(xsamplerp.gate))
-let peak = (peak + term + abs(peak - term)) / 2
-let term = abs(vdd_v - v(xsamplerp.gateoff))
-let peak = (peak + term + abs(peak - term)) / 2
-let term = abs(v(xsamplerp.trackb) - v(xsamplerp.gateoff))
 let peak = (peak + term + abs(peak - term)) / 2
 let term = abs(v(xsamplerp.trackd) - v(xsamplerp.ctl))
 let peak = (peak + term + abs(peak - term)) / 2
 let term = abs(v(xsamplerp.trackd) - v(xsamplerp.bot))
 let peak = (peak + term + abs(peak - term)) / 2
-let term = abs(v(xsamplerp.trackbd) - v(xsamplerp.bot))
+* gate discharge
+let term = abs(vdd_v - v(xsamplerp.gateoff))
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplerp.trackb) - v(xsamplerp.gateoff))
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplerp.trackb) - vss_v)
+let peak = (peak + term + abs(peak - term)) / 2
+* clock buffer
+let term = abs(v(track) - vss_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(vdd_v - v(track))
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplerp.trackb) - vdd_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplerp.trackd) - vss_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplerp.trackd) - vdd_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplerp.delayb) - vss_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplerp.delayb) - vdd_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplerp.delay) - vss_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplerp.delay) - vdd_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplerp.trackbd) - vdd_v)
 let peak = (peak + term + abs(peak - term)) / 2
 let over = over + (peak gt 1.95) - over * (peak gt 1.95)
 if vecmax(peak) > stress_peak_v
@@ -147,29 +181,59 @@ if vecmax(v(xsamplerp.gate)) > stress_gate_bulk_v
   let stress_gate_bulk_v = vecmax(v(xsamplerp.gate))
 end
 
-* side n
+* SIDE N
+* switch
 let peak = abs(v(xsamplern.gate) - v(vinn))
 let term = abs(v(xsamplern.gate) - v(topn))
 let peak = (peak + term + abs(peak - term)) / 2
+* plate input and reset
 let term = abs(v(xsamplern.gate) - v(xsamplern.bot))
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplern.trackbd) - v(xsamplern.bot))
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplern.trackbd) - vss_v)
+let peak = (peak + term + abs(peak - term)) / 2
+* charging device
+let term = abs(v(xsamplern.gate) - vdd_v)
 let peak = (peak + term + abs(peak - term)) / 2
 let term = abs(v(xsamplern.gate) - v(xsamplern.top))
 let peak = (peak + term + abs(peak - term)) / 2
-let term = abs(v(xsamplern.gate) - vdd_v)
-let peak = (peak + term + abs(peak - term)) / 2
+* top-gate device and its control
 let term = abs(v(xsamplern.ctl) - v(xsamplern.top))
 let peak = (peak + term + abs(peak - term)) / 2
 let term = abs(v(xsamplern.ctl) - v(xsamplern.gate))
-let peak = (peak + term + abs(peak - term)) / 2
-let term = abs(vdd_v - v(xsamplern.gateoff))
-let peak = (peak + term + abs(peak - term)) / 2
-let term = abs(v(xsamplern.trackb) - v(xsamplern.gateoff))
 let peak = (peak + term + abs(peak - term)) / 2
 let term = abs(v(xsamplern.trackd) - v(xsamplern.ctl))
 let peak = (peak + term + abs(peak - term)) / 2
 let term = abs(v(xsamplern.trackd) - v(xsamplern.bot))
 let peak = (peak + term + abs(peak - term)) / 2
-let term = abs(v(xsamplern.trackbd) - v(xsamplern.bot))
+* gate discharge
+let term = abs(vdd_v - v(xsamplern.gateoff))
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplern.trackb) - v(xsamplern.gateoff))
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplern.trackb) - vss_v)
+let peak = (peak + term + abs(peak - term)) / 2
+* clock buffer
+let term = abs(v(track) - vss_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(vdd_v - v(track))
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplern.trackb) - vdd_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplern.trackd) - vss_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplern.trackd) - vdd_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplern.delayb) - vss_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplern.delayb) - vdd_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplern.delay) - vss_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplern.delay) - vdd_v)
+let peak = (peak + term + abs(peak - term)) / 2
+let term = abs(v(xsamplern.trackbd) - vdd_v)
 let peak = (peak + term + abs(peak - term)) / 2
 let over = over + (peak gt 1.95) - over * (peak gt 1.95)
 if vecmax(peak) > stress_peak_v

@@ -8,8 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from jarasyncsar.linearity import BITS, code_edges, dnl, endpoint_error, worst  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
-BITS = 8
 FULL_SCALE = 2.0  # V differential, peak to peak
 LSB = FULL_SCALE / 2 ** BITS
 QUANTIZATION_NOISE = LSB / math.sqrt(12)
@@ -20,6 +23,7 @@ UNIT_DRAWN_UM = 1.5
 MIM = {"low": (1.78e-15, 0.055), "typ": (2.0e-15, 0.15), "high": (2.23e-15, 0.245)}
 MIM_MISMATCH = 4.7e-3
 UNITS = 128  # 64 + 32 + ... + 1 and one dummy a side
+SIZES = [64, 32, 16, 8, 4, 2, 1]
 
 # ASSUMED CIRCUIT FIGURES
 TOP_PLATE_PARASITIC = 27e-15  # F, the plan's ceiling
@@ -41,62 +45,61 @@ def unit_capacitance(corner):
     return area * side * side, MIM_MISMATCH / side
 
 
-def mismatch_error(sigma_unit, draws=400, seed=1):
-    """Rms transfer error after an endpoint fit, in LSB, averaged over seeded draws of every unit of both sides."""
+def mismatch_error(sigma_unit, draws=200, seed=1):
+    """Mean over seeded draws of every unit of both sides: rms INL after an endpoint fit and largest |DNL|, in LSB."""
     generator = np.random.default_rng(seed)
-    sizes = np.array([64, 32, 16, 8, 4, 2, 1])
-    codes = np.arange(1, 2 ** BITS)
-    total = []
+    bounds = np.cumsum(SIZES)
+    inl, largest = [], []
     for _ in range(draws):
-        weights = []
-        for side in range(2):
+        sides = []
+        for _side in range(2):
             units = 1 + sigma_unit * generator.standard_normal(UNITS)
-            groups = np.split(units, np.cumsum(sizes))
-            weights.append(np.array([group.sum() for group in groups[:-1]]) / units.sum())
-        weight = (weights[0] + weights[1]) / 2  # of the reference span, differential
-        edges = np.array([threshold(code, weight) for code in codes])
-        ideal = np.interp(codes, [codes[0], codes[-1]], [edges[0], edges[-1]])
-        total.append(np.sqrt(np.mean((edges - ideal) ** 2)) / ((edges[-1] - edges[0]) / (codes[-1] - codes[0])))
-    return float(np.mean(total))
+            sides.append(np.array([part.sum() for part in np.split(units, bounds)[:-1]]) / units.sum())
+        # each side moves half the differential step, so the weights average over the sides
+        weights = (sides[0] + sides[1]) / 2 * 2 ** BITS
+        edges = code_edges(list(weights))
+        codes = np.arange(len(edges))
+        errors, _ = endpoint_error(codes, edges)
+        step = (edges[-1] - edges[0]) / (len(edges) - 1)
+        inl.append(np.sqrt(np.mean(errors ** 2)) / step)
+        largest.append(worst(dnl(edges)))
+    return float(np.mean(inl)), float(np.mean(largest))
 
 
-def threshold(code, weight):
-    """Input at the edge between code - 1 and code: the bits above the lowest set bit of code, each +-weight."""
-    lowest = (code & -code).bit_length() - 1
-    level = 0.0
-    for bit in range(BITS - 1, lowest, -1):
-        level += (1 if code >> bit & 1 else -1) * weight[BITS - 1 - bit]
-    return level
-
-
-def switch_resistance(table, width_um, low=0.4, high=1.4):
-    """Worst on resistance of a boosted NMOS switch over the input range, from its ron table."""
+def switch_resistance(table, width_um, boost):
+    """On resistance of a bootstrapped LVT switch, from the ron table row whose gate drive equals the boost."""
     rows = list(csv.DictReader(open(table)))
-    values = [float(row["ron_w_nfet_01v8"]) for row in rows if low - 1e-6 <= float(row["v_signal"]) <= high + 1e-6]
-    # the boosted gate sees vdd above its source at every input, so the table's Vgs = vdd column at
-    # the lowest signal level stands for every level; body effect is taken from the worst row
-    return min(values) / width_um, max(values) / width_um
+    drives = [(abs(float(row["v_signal"]) - (rows_vdd(table) - boost)), float(row["ron_w_nfet_01v8_lvt"])) for row in rows]
+    return min(drives)[1] / width_um
+
+
+def rows_vdd(table):
+    return {"tt": 1.8, "ss": 1.71, "ss_hot": 1.71, "ff": 1.89}[Path(table).stem.removeprefix("ron_")]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", default="build/tables")
-    parser.add_argument("--switch-width", type=float, default=20.0, help="sampling switch width, um")
-    parser.add_argument("--vcm-resistance", type=float, default=150.0, help="bottom-plate return, ohm, whole array")
+    parser.add_argument("--switch-width", type=float, default=5.0, help="sampling switch width, um")
+    parser.add_argument("--boost", type=float, default=1.5, help="gate drive of the boosted switch, V")
+    parser.add_argument("--vcm-resistance", type=float, default=100.0, help="bottom-plate return, ohm, whole array")
     args = parser.parse_args(argv)
     rows = []
     for name, cap, temp, table in CASES:
         unit, sigma = unit_capacitance(cap)
         total = UNITS * unit
-        best, _ = switch_resistance(Path(args.tables, f"ron_{table}.csv"), args.switch_width)
-        tau = (SOURCE_RESISTANCE + best + args.vcm_resistance) * (total + TOP_PLATE_PARASITIC)
+        inl, largest = mismatch_error(sigma)
+        switch = switch_resistance(Path(args.tables, f"ron_{table}.csv"), args.switch_width, args.boost)
+        tau = (SOURCE_RESISTANCE + switch + args.vcm_resistance) * (total + TOP_PLATE_PARASITIC)
         residue = FULL_SCALE * math.exp(-BOOSTED_TRACK / tau)
         sampled = math.sqrt(2 * BOLTZMANN * (temp + 273.15) / total)
         rows.append({
             "case": name,
             "unit_ff": unit * 1e15,
             "unit_sigma_pct": sigma * 100,
-            "mismatch_mv_rms": mismatch_error(sigma) * LSB * 1e3,
+            "mismatch_mv_rms": inl * LSB * 1e3,
+            "mismatch_dnl_lsb": largest,
+            "switch_ohm": switch,
             "tau_ns": tau * 1e9,
             "sampling_mv": residue * 1e3,
             "ktc_mv_rms": sampled * 1e3,

@@ -148,6 +148,7 @@ def main(argv=None):
         "stimulus_power": ("-1 dBFS sine near Nyquist", {"sine": (POWER_SINE, POWER_REPORTED + 1)}),
         "stimulus_startup": ("start-up from a supply ramp", {"differential": startup_differential()}),
     }
+    Path(args.out).mkdir(parents=True, exist_ok=True)
     for name, (title, inputs) in files.items():
         (Path(args.out) / f"{name}.spice").write_text(stimulus(SCHEDULES[name], title, **inputs))
     return 0
