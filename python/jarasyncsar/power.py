@@ -29,7 +29,9 @@ def judge(time, waves, conversions, schedule):
     # whole periods from the track rise of the first reported conversion
     start = (schedule.close_ns(1) - schedule.clock_ns) * 1e-9
     stop = start + POWER_REPORTED * schedule.period_ns * 1e-9
-    parts = {name: average_power(time, waves[name], waves["i" + name[1:]], start, stop) * 1e6
+    # A reference that sinks charge on average still burns power in its driver, so each
+    # source counts by the magnitude of its average power.
+    parts = {name: abs(average_power(time, waves[name], waves["i" + name[1:]], start, stop)) * 1e6
              for name in ("vdd", "vrefp", "vrefn", "vcm")}
     timeouts = sum(conversion.timeout for conversion in conversions)
     fair = timeouts == 0 and len(conversions) >= POWER_REPORTED

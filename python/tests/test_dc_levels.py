@@ -1,0 +1,110 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from jarasyncsar.dc_levels import judge
+from jarasyncsar.levels import Schedule, code_middle, level_codes
+from jarasyncsar.records import Conversion, RecordError, read_conversions
+
+SCRIPT = Path(__file__).resolve().parent.parent / "jarasyncsar" / "dc_levels.py"
+SCHEDULE = Schedule(16)
+
+
+def record(codes, timeouts=(), schedule=SCHEDULE):
+    """Reported conversions 1..n with the given codes."""
+    return [Conversion(schedule.close_ns(index + 1) + 0.06, code, index in timeouts) for index, code in enumerate(codes)]
+
+
+def ideal_codes(gain=1.0, offset=0.0):
+    return [min(255, max(0, math.floor(code_middle(code) * gain / (2.0 / 256) + 128 + offset))) for code in level_codes()]
+
+
+def test_ideal_quantizer_has_no_error():
+    result = judge(record(ideal_codes()), SCHEDULE)
+    assert result["max_error_lsb"] == 0
+    assert result["fit_gain"] == 1
+    assert result["conversions"] == 32
+
+
+def test_known_error_is_found():
+    codes = ideal_codes()
+    codes[5] += 2
+    assert judge(record(codes), SCHEDULE)["max_error_lsb"] == 2
+
+
+@pytest.mark.parametrize("shift", [3, -3])
+def test_error_of_either_sign_is_a_magnitude(shift):
+    codes = ideal_codes()
+    codes[12] += shift
+    codes[20] -= 1 if shift > 0 else -1
+    assert judge(record(codes), SCHEDULE)["max_error_lsb"] == 3
+
+
+def test_gain_and_offset_are_fitted_out():
+    result = judge(record(ideal_codes(gain=0.97, offset=1)), SCHEDULE)
+    assert result["fit_gain"] == pytest.approx(0.97, abs=0.01)
+    assert result["max_error_lsb"] < 1
+
+
+def test_stuck_record_fails():
+    result = judge(record([127] * 32), SCHEDULE)
+    assert math.isnan(result["max_error_lsb"])
+
+
+def test_inverted_record_fails():
+    result = judge(record([255 - code for code in ideal_codes()]), SCHEDULE)
+    assert result["fit_gain"] < 0
+    assert math.isnan(result["max_error_lsb"])
+
+
+def test_short_record_fails():
+    result = judge(record(ideal_codes()[:31]), SCHEDULE)
+    assert result["conversions"] == 31
+    assert math.isnan(result["max_error_lsb"])
+
+
+def test_timeout_fails_with_its_count():
+    result = judge(record(ideal_codes(), timeouts={4, 9}), SCHEDULE)
+    assert result["timeouts"] == 2
+    assert math.isnan(result["max_error_lsb"])
+
+
+def test_unreported_first_conversion_is_ignored():
+    extra = [Conversion(SCHEDULE.close_ns(0), 200, False)]
+    assert judge(extra + record(ideal_codes()), SCHEDULE)["max_error_lsb"] == 0
+
+
+def test_conversion_off_schedule_is_counted():
+    stray = [Conversion(SCHEDULE.close_ns(3) + 20, 5, False)]
+    result = judge(record(ideal_codes()) + stray, SCHEDULE)
+    assert result["off_schedule"] == 1
+
+
+def test_faster_rate_keeps_its_own_schedule():
+    fast = Schedule(25)
+    assert judge(record(ideal_codes(), schedule=fast), fast)["max_error_lsb"] == 0
+    assert math.isnan(judge(record(ideal_codes(), schedule=fast), SCHEDULE)["max_error_lsb"])
+
+
+@pytest.mark.parametrize("text", ["110.4 128\n", "110.4 128 0 7\n", "abc 128 0\n", "110.4 300 0\n", "110.4 12 2\n"])
+def test_garbled_log_fails(tmp_path, text):
+    path = tmp_path / "codes.txt"
+    path.write_text(text)
+    with pytest.raises(RecordError):
+        read_conversions(path)
+
+
+def test_missing_log_exits_nonzero(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT, "--log", tmp_path / "codes.txt"], capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+def test_script_prints_figures(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("".join(f"{one.closed_ns:.4f} {one.code} 0\n" for one in record(ideal_codes())))
+    done = subprocess.run([sys.executable, SCRIPT, "--log", path], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "max_error_lsb = 0" in done.stdout
