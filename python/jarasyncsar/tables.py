@@ -105,7 +105,10 @@ def gmid_table(device, corner, folder):
 # SWITCH RESISTANCE
 
 def ron_table(corner, folder):
-    """On resistance times width of each device as a switch, gate at the rail, over the signal range."""
+    """On resistance times width (ohm um) of each device as a 5 um switch, gate at the rail, over the signal range.
+
+    Narrow LVT devices are far weaker per micron at the slow corner, so the table holds only for wide switches.
+    """
     process, vdd, temp = CORNERS[corner]
     lines = [f"switch resistance {corner}", f".lib {library()} {process}", f".temp {temp}",
              "vsignal a 0 0.9", "vsmall b a 10m", f"vhigh h 0 {vdd}"]
@@ -114,7 +117,7 @@ def ron_table(corner, folder):
         polarity, lengths = DEVICES[device]
         length = lengths[0]
         gate, bulk = ("h", "0") if polarity == "n" else ("0", "h")
-        lines.append(f"xm{index} b{index} {gate} a {bulk} sky130_fd_pr__{device} w=1 l={length} {diffusion(1.0)}")
+        lines.append(f"xm{index} b{index} {gate} a {bulk} sky130_fd_pr__{device} w={WIDTH} l={length} {diffusion(WIDTH)}")
         lines.append(f"vprobe{index} b b{index} 0")
         vectors.append(f"i(vprobe{index})")
     lines += [".control", "set num_threads=1", "dc vsignal 0.3 1.5 0.05",
@@ -125,7 +128,7 @@ def ron_table(corner, folder):
     for point in range(len(signal)):
         row = {"v_signal": round(float(signal[point]), 3)}
         for device, current in zip(DEVICES, currents):
-            conductance = abs(current[point]) / 0.01
+            conductance = abs(current[point]) / 0.01 / WIDTH
             row[f"ron_w_{device}"] = float(1.0 / conductance) if conductance > 1e-12 else float("inf")
         rows.append(row)
     return rows

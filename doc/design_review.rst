@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and
+the plan, and again in a second reading that worked concrete cases through it. Each
+finding below has the failing case, its severity, what we changed, and the test or run
+that covers it. Runs named ``signoff sim`` or ``signoff run`` are the project's sign-off
+command on ``signoff/sar_adc.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The store of a decision races the comparator reset; a late store loses the bit, an
+       early token stage takes the old decision and can set both rails of a bit.
+     - serious
+     - clkc falls only when the current bit register is resolved, the token advances on
+       the falling edge of ready, and register k is set by token[k] with outp or outn.
+     - Row ``sequencer_order`` (bench ``sequencer``, which counts stores outside their
+       own cycle and bits with both rails high) at tt, ss and ff; every whole-converter
+       run turns a timed-out conversion into a failing figure.
+   * - R2
+     - DNL taken from binary weights reads 1 LSB on an ideal DAC, because bit 0 has no
+       capacitor.
+     - serious
+     - Code edges are placed at the converter's own thresholds from the measured
+       half-steps, and DNL comes from their spacing.
+     - ``python/tests/test_linearity.py``: ideal weights give zero DNL, and an error on
+       the 64-unit weight gives the expected DNL at codes 127 and 128 for both signs.
+   * - R3
+     - ready taken as "both outputs out of reset" never fires, so every code is forced.
+     - moderate
+     - ready is the XOR of the buffered outputs, with buffers skewed so that neither reads
+       high near mid-rail.
+     - Bench ``comparator`` prints ``wrong_decisions`` at +-1 mV and +-0.1 mV.
+   * - R4
+     - Signed figures against a lone maximum let a negative error or a missing code pass.
+     - moderate
+     - ``sampling.error_mv`` and ``dac_weights.max_dnl_lsb`` are magnitudes.
+     - ``test_worst_is_largest_magnitude_in_any_order`` and the two-sign tests in
+       ``python/tests``.
+   * - R5
+     - DC levels at the middles of codes 8k + 4 match the forcing pattern of a timeout, so
+       a converter that misses its deadline passes.
+     - serious
+     - Levels sit at the middles of codes 8k + (k mod 8), and any timed-out conversion
+       turns the run's figure into nan.
+     - Planted fault ``done_three_cycles_early`` must fail ``function_typical``;
+       ``test_timeout_fails_with_its_count``.
+   * - R6
+     - A sampler that never starts passes the start-up row, since stale charge gives
+       repeatable codes.
+     - serious
+     - The start-up input alternates between codes 36 and 220, conversions 7 and 8 must
+       be 184 +- 2 apart, and eoc is held low for the first conversion after reset.
+     - Row ``startup`` at every corner; planted fault ``bootstrap_charge_off`` must fail
+       it; ``test_dead_sampler_fails_the_run``.
+   * - R7
+     - The sampler is slowest at 105 C, not at -40 C.
+     - moderate
+     - Every time budget holds at both temperature ends at 1.71 V.
+     - Row ``sampling_error_slow`` (ss at -40 C and 105 C).
+   * - R8
+     - The sampler devices see 2.2 to 2.7 V at turn-on with a full-scale step.
+     - moderate
+     - The switches close before the bottom plates return to vcm, the boost is bounded,
+       and the sampling bench prints the peak device voltage and the time above 1.95 V.
+     - Bench ``sampling`` at ff (1.89 V, 105 C), both steps; figures on the datasheet.
+   * - R9
+     - The vcm switches were in no budget, and a standard-Vt switch is nearly off at ss,
+       -40 C.
+     - serious
+     - A bottom-plate return budget of 2 ns a bit at that corner, with LVT vcm switches;
+       the sampling bench starts from codes 0 and 255 with live vcm switches.
+     - Bench ``sampling`` from both preset codes at every corner and row
+       ``sampling_error_slow``; rows ``dc_levels`` and ``conversion_time`` at ss.
+   * - R10
+     - Sampling and cycle budgets were set at nominal capacitance and a 1 V step.
+     - moderate
+     - Every time budget is stated at ss with cap high and a 2 V step.
+     - Rows ``sampling_error_slow`` and ``conversion_time`` (ss, cap high, both
+       temperatures).
+   * - R11
+     - Full scale falls short of 2 Vpp at cap low, so a full-scale sine clips.
+     - moderate
+     - Cp is held to 27 fF and the reference span is set for 2 Vpp at cap low; the model's
+       sine is at -1 dBFS.
+     - ``dac_weights`` prints ``full_scale_v`` at every corner. The model bench that is to
+       print full scale at ff is not built yet and stands in the pending list.
+   * - R12
+     - The CPU budget was about half of what the rows need.
+     - moderate
+     - A 4 CPU-minute bound on a 32-conversion run, 0.5 minute on a block deck, faults on
+       short benches.
+     - Per-check times in ``report.json`` of the CI sign-off run; the measured times are
+       in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The SNDR row passes on a model that has no signal-dependent sampling lag, although
+       a lag that the sampling row allows costs about 2 dB of SNDR near Nyquist.
+     - serious
+     - The model is to take the sampler's signal-dependent lag, measured with the
+       transistor sampler and live vcm switches on a near-Nyquist sine.
+     - Not built yet: the model and its parameter deck stand in the pending list with
+       this rule.
+   * - S2
+     - No row covers the control's share of the conversion window; dp/dn treated as
+       asynchronous let every slack row pass.
+     - serious
+     - The flow is to constrain dp/dn to arrive 45 ns after track falls, captured three
+       clock cycles after the edge that ends track.
+     - Not built yet: the control's flow stands in the pending list with this rule.
+   * - S3
+     - The sign can be decided before the sampling switches open.
+     - serious
+     - The sequencer delays the first rise of clkc after track falls; the conversion bench
+       checks every conversion for clkc rising before both boosted gates are off.
+     - Row ``clkc_after_switch_off`` (bench ``conversion`` at ss, -40 C and 105 C) and
+       ``test_clkc_before_switch_off_fails``.
+   * - S4
+     - Reset with track low can leave a bit with both rails high, shorting the references
+       through its drivers for as long as reset is held.
+     - serious
+     - The control sets track asynchronously while reset is low, which clears the
+       sequencer.
+     - Row ``reset_clears_rails`` (bench ``startup``, every corner).
