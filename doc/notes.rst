@@ -1,0 +1,88 @@
+Design notes
+============
+
+Failures met while the first cut was designed, each with its cause and the fix. The
+figures come from ``signoff sim`` runs of the schematic and from scratch decks at the
+corner named.
+
+Sampler
+-------
+
+- The bootstrap capacitor's bottom plate fell up to 0.4 V below vss at turn-on and
+  turn-off, because it floated between the reset device and the input device. The plate
+  is now released three loaded buffer stages after the boost starts.
+- Long-channel delay inverters (L 0.6) kicked their outputs 0.25 V above vdd through
+  their own gate capacitance. They were replaced by normal inverters loaded with MOS
+  capacitors.
+- A 3 um top-to-gate PMOS raised the switch gate so fast that the switch saw 2.24 V at
+  ff before its top plate moved. It is now 1 um.
+- A 5 um switch gave 1.1 mV of turn-off error at ff. At 3 um it gives 0.61 mV, with
+  the sampling time constant still near 0.5 ns at ss, 105 C.
+- With the default ``reltol`` the sampling error wandered between 0.26 and 0.87 mV as
+  the step size changed. The sampling bench sets ``reltol=1e-4`` and a 50 ps step limit.
+- Tying only the gate of the bootstrap charging device off does not stop the sampler,
+  because its drain junction still charges the capacitor top to about vdd - 0.5 V. The
+  planted fault therefore ties all four terminals.
+- The bootstrap capacitor charges only while track is low. After a long track (reset
+  holds track high) the first conversion samples with a discharged capacitor, and at ss,
+  -40 C the top plates reached only 1.12 / 0.21 V for a 1.4 / 0.4 V input. That
+  conversion is never reported, because eoc is held low for the first conversion after
+  reset release, and the start-up bench shows the second one correct.
+
+Capacitor DAC
+-------------
+
+- Full LVT transmission gates of 0.5 um a unit as vcm switches settled fast but drew
+  39 uW from vdd at tt, since the LVT PMOS (L 0.35) costs about twice the gate
+  capacitance of the LVT NMOS for the same conductance. The vcm switch is now a wide LVT
+  NMOS with a small LVT PMOS beside it.
+- An LVT NMOS alone took 2.85 ns to settle at ss, -40 C, because a plate pushed above vcm
+  saturates it with only vdd - vcm = 0.81 V of gate drive. The 0.15 um a unit LVT PMOS
+  takes over there.
+- Narrow LVT NMOS devices are ten times weaker per micron at ss, -40 C (156 kohm um at
+  1 um against 15 kohm um at 6 um and wider). Every vcm NMOS is at least 1.3 um and is
+  built of fingers up to 8 um. The switch-resistance tables use 5 um devices for the
+  same reason.
+- Stronger reference switches did not settle faster, because the vcm path sets the
+  speed, and were reverted.
+- The driver NAND at a fan-out of 8 was the slowest stage (155 ps at ss, -40 C). It is
+  now sized at a fan-out of 4.
+
+Comparator and sequencer
+------------------------
+
+- The first cycle took 4.3 ns at tt. The ready XOR was too weak for about 35 fF of
+  fan-out and the DAC delay chain was 1.7 ns. The XOR was widened, the set gates made
+  small NAND3s, ready buffered before the TSPC clock gates, and the delay chain cut to
+  two stages.
+- Doubling the XOR pushed the comparator to 40.9 uW against its 40 uW budget. The XOR
+  is now 2.2 / 1.1 um, for 39.6 uW.
+- Both +-0.1 mV decisions were wrong at ff, 105 C, because the first output inverter
+  switched at 0.79 V, close to the latch's metastable level. A wider NMOS and a 0.5 um
+  PMOS move its threshold to 0.66 to 0.69 V, at a cost of about 0.2 ns of decision time.
+- The ``.noise`` operating point of the comparator with clkc high sat at the
+  metastable point (diffusion nodes at 47 mV), which is not the integrating bias. The
+  noise bench holds both latch nodes at vdd through 1 ohm.
+- A stalled loop made the sequencer bench's measures fail, which signoff counts as an
+  error rather than a miss. The checks now use find, min and max over fixed windows, so a
+  stalled loop prints a failing count.
+- done was only an output at first, and the loop was stopped by bit register 0
+  directly, so a done taken from the wrong stage went unseen. The clkc generator now
+  stops on done, as the conversion scheme intends.
+
+Whole converter
+---------------
+
+- The first whole-converter deck ran nothing in batch mode: a deck with ``.save`` and
+  no ``.print`` needs a ``.control`` section with ``run``.
+- The control's clock through an ``adc_bridge`` with a band between ``in_low`` and
+  ``in_high`` passed through the unknown state on every rising edge, which Icarus counts
+  as two rising edges, so the track window came every two clock cycles. Both thresholds
+  are now vdd/2.
+- The bridges and ``d_cosim`` default to 1 ns delays. Every delay is set to 10 ps.
+- With the supply ramped from zero and the references already up, about 17 mA flowed
+  through the forward-biased junctions of the vrefp switches at time zero. The
+  references of the whole-converter benches now ramp with the supply.
+- A 32-conversion run took 9 CPU-minutes with ngspice's default solver. KLU makes it
+  about 5, still above the 4 CPU-minute target. Loosening ``xtrtol`` for the XSPICE
+  devices to 7 made it faster again but broke conversions, and was not kept.
