@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all rtl tables budget stimulus stimulus-check test run signoff check clean
+.PHONY: all setup rtl tables budget stimulus stimulus-check test run signoff check clean
 
 all: rtl
 
@@ -29,7 +29,10 @@ stimulus:
 test:
 	cd python && $(PYTHON) -m pytest -q tests
 
-run: rtl
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r python/requirements.txt
+
+run: setup rtl
 	signoff sim $(CONFIG) dc_levels --corner tt
 	@cat $(BUILD)/signoff/sar_adc.sim.dc_levels/spec/dc_levels/tt/codes.txt
 

@@ -36,14 +36,20 @@ def fingers(width, most=FINGER_MAX):
     return count, round(width / count, 2)
 
 
+def finger_junction(count, each):
+    """Shared diffusions of a multi-finger device: drains on the inner strips, sources on the outer."""
+    drains, sources = (count + 1) // 2, count // 2 + 1
+    return (f"ad={drains * each * 0.29:.4g} as={sources * each * 0.29:.4g} "
+            f"pd={2 * drains * (each + 0.29):.4g} ps={2 * sources * (each + 0.29):.4g}")
+
+
 def switch(lines, name, drain, gate, source, bulk, model, width, length, note, most=FINGER_MAX):
     count, each = fingers(width, most)
     if note:
         lines.append(f"* {note}")
-    for index in range(count):
-        suffix = f"_{index}" if count > 1 else ""
-        lines.append(f"x{name}{suffix} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} "
-                     f"w={each:g} l={length:g} {junction(each)}")
+    # one instance with nf fingers, so the whole-converter decks carry one device a switch
+    lines.append(f"x{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} "
+                 f"w={each * count:g} l={length:g} nf={count} {finger_junction(count, each)}")
 
 
 def inverter(lines, name, out, inp, wn):
