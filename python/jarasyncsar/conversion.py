@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jarasyncsar.levels import SCHEDULES  # noqa: E402
-from jarasyncsar.records import RecordError, crossings, emit, read_conversions, read_waveforms, run_folder  # noqa: E402
+from jarasyncsar.records import crossings, read_conversions, read_waveforms, report, run_folder  # noqa: E402
 
 WAVES = ["track", "done", "clkc", "gatep", "gaten", "vinp", "vinn", "topp", "topn"]
 OFF_VGS = 0.2  # V, a sampling switch counts as off once its gate is this close to its lower terminal
@@ -75,16 +75,13 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default: SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         folder = Path(args.folder) if args.folder else run_folder()
         time, waves = read_waveforms(folder / "conversion.txt", WAVES)
-        figures = judge(time, waves, read_conversions(folder / "codes.txt"), SCHEDULES["stimulus_conversion"], args.vdd)
-    except RecordError as error:
-        print(f"conversion: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
+        return judge(time, waves, read_conversions(folder / "codes.txt"), SCHEDULES["stimulus_conversion"], args.vdd)
+
+    return report("conversion", measure)
 
 
 if __name__ == "__main__":

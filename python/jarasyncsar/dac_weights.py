@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jarasyncsar.linearity import code_edges, dnl, worst  # noqa: E402
-from jarasyncsar.records import RecordError, emit, run_folder  # noqa: E402
+from jarasyncsar.records import RecordError, report, run_folder  # noqa: E402
 
 
 def read_weights(path):
@@ -42,14 +42,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--weights", help="default: weights.txt in the run folder")
     args = parser.parse_args(argv)
-    try:
-        weights = read_weights(Path(args.weights) if args.weights else run_folder() / "weights.txt")
-    except RecordError as error:
-        print(f"dac_weights: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures(weights).items():
-        emit(name, value)
-    return 0
+    return report("dac_weights", lambda: figures(read_weights(Path(args.weights) if args.weights else run_folder() / "weights.txt")))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jarasyncsar.levels import Schedule, code_middle, level_codes, LSB  # noqa: E402
 from jarasyncsar.linearity import endpoint_error, worst  # noqa: E402
-from jarasyncsar.records import RecordError, emit, read_conversions, run_folder  # noqa: E402
+from jarasyncsar.records import read_conversions, report, run_folder  # noqa: E402
 
 GAIN_RANGE = (0.8, 1.2)
 
@@ -44,15 +44,8 @@ def main(argv=None):
     parser.add_argument("--rate", type=float, default=16.0, help="MS/s")
     parser.add_argument("--log", help="conversion log (default: codes.txt in the run folder)")
     args = parser.parse_args(argv)
-    try:
-        log = Path(args.log) if args.log else run_folder() / "codes.txt"
-        figures = judge(read_conversions(log), Schedule(args.rate))
-    except RecordError as error:
-        print(f"dc_levels: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
+    return report("dc_levels", lambda: judge(read_conversions(Path(args.log) if args.log else run_folder() / "codes.txt"),
+                                            Schedule(args.rate)))
 
 
 if __name__ == "__main__":

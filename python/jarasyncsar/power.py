@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jarasyncsar.levels import POWER_REPORTED, SCHEDULES  # noqa: E402
-from jarasyncsar.records import RecordError, emit, read_conversions, read_waveforms, run_folder  # noqa: E402
+from jarasyncsar.records import RecordError, read_conversions, read_waveforms, report, run_folder  # noqa: E402
 
 # each pair: the source's voltage and its current, as the deck writes them
 WAVES = ["vdd", "idd", "vrefp", "irefp", "vrefn", "irefn", "vcm", "icm"]
@@ -48,16 +48,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder (default: SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         folder = Path(args.folder) if args.folder else run_folder()
         time, waves = read_waveforms(folder / "power.txt", WAVES)
-        figures = judge(time, waves, read_conversions(folder / "codes.txt"), SCHEDULES["stimulus_power"])
-    except RecordError as error:
-        print(f"power: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
+        return judge(time, waves, read_conversions(folder / "codes.txt"), SCHEDULES["stimulus_power"])
+
+    return report("power", measure)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -96,3 +97,15 @@ def crossings(time, values, level, rising):
 def emit(name, value):
     """One figure in the form that signoff reads."""
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def report(name, measure):
+    """Print the figures that measure() returns; a record that cannot be read exits 2 with its reason."""
+    try:
+        figures = measure()
+    except RecordError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+    for figure, value in figures.items():
+        emit(figure, value)
+    return 0

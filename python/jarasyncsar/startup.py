@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jarasyncsar.levels import SCHEDULES, STARTUP_CODES, STARTUP_REPORTED  # noqa: E402
-from jarasyncsar.records import RecordError, emit, read_conversions, read_waveforms, run_folder  # noqa: E402
+from jarasyncsar.records import RecordError, read_conversions, read_waveforms, report, run_folder  # noqa: E402
 
 RAILS = [f"{rail}{bit}" for rail in ("dp", "dn") for bit in range(7, -1, -1)]
 SPREAD = STARTUP_CODES[1] - STARTUP_CODES[0]
@@ -58,17 +58,15 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     args = parser.parse_args(argv)
     schedule = SCHEDULES["stimulus_startup"]
-    try:
+
+    def measure():
         folder = Path(args.folder) if args.folder else run_folder()
         figures = judge(read_conversions(folder / "codes.txt"), schedule)
         time, waves = read_waveforms(folder / "rails.txt", RAILS)
         figures["rails_in_reset"] = rails_in_reset(time, waves, schedule, args.vdd)
-    except RecordError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
+        return figures
+
+    return report("startup", measure)
 
 
 if __name__ == "__main__":
