@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and
-the plan, and again in a second reading that worked concrete cases through it. Each
-finding below has the failing case, its severity, what we changed, and the test or run
-that covers it. Runs named ``signoff sim`` or ``signoff run`` are the project's sign-off
+The architecture was reviewed against the specification before design work, and again
+in a second reading that worked concrete cases through it. Each finding below has the
+failing case, its severity, what we changed, and the test or run that covers it. Runs named ``signoff sim`` or ``signoff run`` are the project's sign-off
 command on ``signoff/sar_adc.toml``.
 
 First review

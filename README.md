@@ -38,7 +38,50 @@ window is forced (the first one to 1, the rest to 0) and timeout is raised.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the transistor-level schematic (no layout is drawn yet) in
+the sign-off run that `.ci/run` made on commit 3ba59dc (`signoff run
+signoff/sar_adc.toml`, 8 cores). The verdict of that run is `SIGNOFF OPEN`: every built
+row is met, and the rows whose benches are not built stand in signoff/pending.
+
+| Row | Limit | Figure (corner) | Source |
+|---|---|---|---|
+| function_typical, DC levels at tt | <= 1 LSB | 0.65 LSB | schematic |
+| dc_levels, 32 DC levels after an endpoint fit | <= 1 LSB | 0.65 (tt), 0.64 (ss), 0.00 (ff) LSB | schematic |
+| startup, bad conversions after a supply ramp | 0 | 0 at tt, ss, ff | schematic |
+| conversion_time, track falling to done | <= 45 ns | 29.2 ns (ss, -40 C), 28.9 ns (ss, 105 C) | schematic |
+| dnl, from measured bit weights | <= 0.5 LSB | 0.020 (tt), 0.022 (ss), 0.020 (ff) LSB | schematic |
+| dnl_mismatch, 20 samples | <= 0.5 LSB | 0.069 LSB worst | schematic |
+| sampling_error, 15 ns track, full-scale steps | <= 2.2 mV | 0.49 (tt), 0.40 (ss), 0.61 (ff) mV | schematic |
+| noise, input-referred at 105 C | <= 1.5 mV rms | 0.78 (tt), 0.74 (ss), 0.87 (ff) mV, estimate from .noise | schematic |
+| power at tt, 16 MS/s, -1 dBFS sine | <= 300 uW | 171 uW (supply and references) | schematic |
+| sndr (model) | >= 43.5 dB | not built | pending |
+| model_agreement | <= 1 LSB | not built | pending |
+| comparator_offset, sigma of 20 samples (stretch) | reported | 7.8 mV | schematic |
+| rate_25msps, DC levels at 25 MS/s (stretch) | <= 1 LSB | 0.65 LSB | schematic |
+| sfdr (model, stretch) | >= 60 dB | not built | pending |
+| control_bench, control_reset, control_flow rows | | not built | pending |
+| sequencer_order (project row) | 0 | 0 at tt, ss, ff | schematic |
+| clkc_after_switch_off (project row) | 0 | 0 at ss, -40 C and 105 C | schematic |
+| reset_clears_rails (project row) | 0 | 0 at tt, ss, ff | schematic |
+| sampling_error_slow (project row) | <= 2.2 mV | 0.40 (ss, -40 C), 0.44 (ss, 105 C) mV | schematic |
+
+Figures printed by the same run that no row holds:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| full scale from the bit weights (dac_weights) | 2.023 Vpp | 2.031 Vpp | 2.011 Vpp |
+| sequencer loop with the comparator, track falling to done | 21.5 ns | 29.0 ns | 17.3 ns |
+| sampler turn-off after track falls | 0.083 ns | 0.100 ns | 0.073 ns |
+| peak sampler device voltage (gate to source or drain) | 2.06 V | 1.96 V | 2.04 V |
+| time above 1.95 V over the five windows of the sampling bench | 0.51 ns | 0.14 ns | 1.10 ns |
+
+The sampler's peak device voltage passes 1.95 V for tens of picoseconds at each turn-on,
+most of it at tt in the two bench cases where the old sample and the preset code come
+from opposite ends of the range. Its switch sees 2.8 to 2.9 V from gate to bulk while
+boosted, as a bootstrapped NMOS with its bulk on vss does. The comparator offset is
+about 1 LSB (sigma), so in the mismatch samples the +-1 mV and +-0.1 mV decisions of the
+comparator bench come out wrong in 1 or 2 of 4 cases. Offset shifts the whole transfer
+and is not trimmed.
 
 ## Running it
 
@@ -59,7 +102,12 @@ and gate-delay tables from ngspice sweeps, and the error budget), `make stimulus
 (regenerates the bench stimulus files from python/jarasyncsar/levels.py), `make test`
 (pytest alone).
 
-TIMES
+Times measured in that CI run on 8 cores: the whole of `.ci/run` took 14.6 minutes
+(64.5 CPU-minutes), of which the spec check took 10.5 minutes and the two planted faults
+3.7. A 32-conversion whole-converter run (dc_levels) took 7.1 to 8.2 minutes of one core
+with the machine full, and 4.8 CPU-minutes alone (`signoff sim signoff/sar_adc.toml
+dc_levels --corner tt`), which is above the 4 CPU-minute target and stands in the pending
+list. A block deck takes 10 to 30 CPU-seconds.
 
 ## Layout of the repository
 
