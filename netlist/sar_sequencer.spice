@@ -80,6 +80,8 @@ cwres resolved vss 1f
 .ends
 
 * GATES
+* Sized for a fan-out near 4, whose delay is 67 ps falling and 90 ps rising at ss, -40 C
+* (delay table ss).
 .subckt sar_seq_inv a y vdd vss wn=0.42 wp=0.84
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}

@@ -108,16 +108,16 @@ def bit(k):
 
     # switches: dp moves P to vrefn and N to vrefp, dn the other way round
     switch(lines, f"vcm_p{k}", f"bp{k}", f"en{k}", "vcm", "vss", "nfet_01v8_lvt", vcm_w, 0.15,
-           first and f"to vcm, lvt nfet {VCM_W:g} um a unit: 15 kohm*um at ss, -40 C once 6 um wide", VCM_FINGER_MAX)
+           first and f"to vcm, lvt nfet {VCM_W:g} um a unit: 15 to 18 kohm*um at ss, -40 C once 5 um wide (ron table ss, 0.9 V)", VCM_FINGER_MAX)
     switch(lines, f"vcm_n{k}", f"bn{k}", f"en{k}", "vcm", "vss", "nfet_01v8_lvt", vcm_w, 0.15, None, VCM_FINGER_MAX)
     switch(lines, f"vcmp_p{k}", f"bp{k}", f"enb{k}", "vcm", "vdd", "pfet_01v8_lvt", vcm_pw, 0.35,
            first and f"lvt pfet {VCM_PW:g} um a unit pulls back a plate pushed above vcm, where the nfet saturates",
            VCM_FINGER_MAX)
     switch(lines, f"vcmp_n{k}", f"bn{k}", f"enb{k}", "vcm", "vdd", "pfet_01v8_lvt", vcm_pw, 0.35, None, VCM_FINGER_MAX)
     switch(lines, f"refn_p{k}", f"bp{k}", f"gpn{k}", "vrefn", "vss", "nfet_01v8", refn_w, 0.15,
-           first and f"to vrefn {REFN_W:g} um a unit: 1.7 kohm*um at ss, 105 C, so 0.13 ns a unit")
+           first and f"to vrefn {REFN_W:g} um a unit: 1.7 kohm*um at ss, 105 C (ron table ss_hot, 0.4 V), so 0.13 ns a unit")
     switch(lines, f"refp_p{k}", f"bp{k}", f"gpp{k}", "vrefp", "vdd", "pfet_01v8", refp_w, 0.15,
-           first and f"to vrefp {REFP_W:g} um a unit: 6.4 kohm*um at ss, -40 C, so 0.16 ns a unit")
+           first and f"to vrefp {REFP_W:g} um a unit: 6.6 kohm*um at ss, -40 C (ron table ss, 1.4 V), so 0.16 ns a unit")
     switch(lines, f"refn_n{k}", f"bn{k}", f"gnn{k}", "vrefn", "vss", "nfet_01v8", refn_w, 0.15, None)
     switch(lines, f"refp_n{k}", f"bn{k}", f"gnp{k}", "vrefp", "vdd", "pfet_01v8", refp_w, 0.15, None)
 
