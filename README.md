@@ -40,7 +40,8 @@ window is forced (the first one to 1, the rest to 0) and timeout is raised.
 
 Every figure below is from the transistor-level schematic (no layout is drawn yet) in
 the sign-off run that `.ci/run` made on commit 3ba59dc (`signoff run
-signoff/sar_adc.toml`, 8 cores). The verdict of that run is `SIGNOFF OPEN`: every built
+signoff/sar_adc.toml`, 8 cores). The same run on commit 904004d, which changed only size
+comments, gave the same figures. The verdict of that run is `SIGNOFF OPEN`: every built
 row is met, and the rows whose benches are not built stand in signoff/pending.
 
 | Row | Limit | Figure (corner) | Source |
