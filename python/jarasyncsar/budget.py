@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jarasyncsar.linearity import BITS, code_edges, dnl, endpoint_error, worst  # noqa: E402
+from jarasyncsar.tables import CORNERS  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 FULL_SCALE = 2.0  # V differential, peak to peak
@@ -66,15 +67,12 @@ def mismatch_error(sigma_unit, draws=200, seed=1):
     return float(np.mean(inl)), float(np.mean(largest))
 
 
-def switch_resistance(table, width_um, boost):
+def switch_resistance(tables, corner, width_um, boost):
     """On resistance of a bootstrapped LVT switch, from the ron table row whose gate drive equals the boost."""
-    rows = list(csv.DictReader(open(table)))
-    drives = [(abs(float(row["v_signal"]) - (rows_vdd(table) - boost)), float(row["ron_w_nfet_01v8_lvt"])) for row in rows]
+    rows = list(csv.DictReader(open(Path(tables, f"ron_{corner}.csv"))))
+    source = CORNERS[corner][1] - boost
+    drives = [(abs(float(row["v_signal"]) - source), float(row["ron_w_nfet_01v8_lvt"])) for row in rows]
     return min(drives)[1] / width_um
-
-
-def rows_vdd(table):
-    return {"tt": 1.8, "ss": 1.71, "ss_hot": 1.71, "ff": 1.89}[Path(table).stem.removeprefix("ron_")]
 
 
 def main(argv=None):
@@ -89,7 +87,7 @@ def main(argv=None):
         unit, sigma = unit_capacitance(cap)
         total = UNITS * unit
         inl, largest = mismatch_error(sigma)
-        switch = switch_resistance(Path(args.tables, f"ron_{table}.csv"), args.switch_width, args.boost)
+        switch = switch_resistance(args.tables, table, args.switch_width, args.boost)
         tau = (SOURCE_RESISTANCE + switch + args.vcm_resistance) * (total + TOP_PLATE_PARASITIC)
         residue = FULL_SCALE * math.exp(-BOOSTED_TRACK / tau)
         sampled = math.sqrt(2 * BOLTZMANN * (temp + 273.15) / total)
