@@ -27,17 +27,13 @@ CG_PLVT = 3.3  # fF/um, L 0.35
 FANOUT = 4.0
 
 
-def junction(width):
-    return f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
-
-
 def fingers(width, most=FINGER_MAX):
     count = max(1, math.ceil(width / most - 1e-9))
     return count, round(width / count, 2)
 
 
-def finger_junction(count, each):
-    """Shared diffusions of a multi-finger device: drains on the inner strips, sources on the outer."""
+def junction(each, count=1):
+    """Diffusions of a device of count fingers, each this wide: drains on the inner strips, sources on the outer."""
     drains, sources = (count + 1) // 2, count // 2 + 1
     return (f"ad={drains * each * 0.29:.4g} as={sources * each * 0.29:.4g} "
             f"pd={2 * drains * (each + 0.29):.4g} ps={2 * sources * (each + 0.29):.4g}")
@@ -49,7 +45,7 @@ def switch(lines, name, drain, gate, source, bulk, model, width, length, note, m
         lines.append(f"* {note}")
     # one instance with nf fingers, so the whole-converter decks carry one device a switch
     lines.append(f"x{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} "
-                 f"w={each * count:g} l={length:g} nf={count} {finger_junction(count, each)}")
+                 f"w={each * count:g} l={length:g} nf={count} {junction(each, count)}")
 
 
 def inverter(lines, name, out, inp, wn):
