@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all setup rtl tables budget stimulus stimulus-check test run signoff check clean
+.PHONY: all setup rtl layout tables budget stimulus stimulus-check test run signoff check clean crossings
 
 all: rtl
 
@@ -12,6 +12,18 @@ rtl: $(BUILD)/sar_ctrl_cosim.vvp
 $(BUILD)/sar_ctrl_cosim.vvp: rtl/sar_ctrl.sv bench/sar_ctrl_cosim.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ -s sar_ctrl_cosim $^
+
+# CORE LAYOUT
+# Magic writes its .mag cells into the current folder, so it runs inside build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := sar_comparator sar_sequencer
+
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
 # SIZING DATA
 tables:
@@ -38,6 +50,14 @@ run: setup rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# CORNER CROSSINGS
+# Each block's shortest bench once at every crossing; logs and the table of
+# doc/crossings.rst are left in build/crossings.
+crossings:
+	$(PYTHON) python/jarasyncsar/crossings.py run --out $(BUILD)/crossings; status=$$?; \
+	$(PYTHON) python/jarasyncsar/crossings.py table --out $(BUILD)/crossings > $(BUILD)/crossings/table.rst && cat $(BUILD)/crossings/table.rst; \
+	exit $$(( status || $$? ))
 
 clean:
 	rm -rf $(BUILD)

@@ -9,8 +9,10 @@ vsup vdd 0 {vdd}
 xref vrefp vrefn vcm 0 bench_references
 
 * CLOCK
-* 3 ns period, 1.5 ns of evaluation, first rising edge at 3 ns
-.param period=3n start=3n
+* 5 ns period, 2.5 ns of evaluation, first rising edge at 3 ns. The drawn comparator
+* takes up to 2.2 ns to decide 0.1 mV at the slow corner and -40 C, which a 3 ns
+* clock cuts short. The stop time and the period in the control block follow it.
+.param period=5n start=3n
 vclk clk_src 0 pulse(0 {vdd} {start - 0.1n} 100p 100p {period/2 - 100p} {period})
 xclkbuf clk_src clkc vdd 0 bench_buffer
 
@@ -44,14 +46,14 @@ xseq track ready outp outn seqclkc dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 cseqclkc seqclkc 0 15f
 
 .save v(clkc) v(outp) v(outn) v(ready) v(vdd)
-.tran 50p 159n
+.tran 50p 263n
 
 .control
 set num_threads=1
 run
 let vh = mean(v(vdd)) / 2
 let tstart = 3n
-let period = 3n
+let period = 5n
 let tend = tstart + 52 * period
 let late = time gt tend - period / 4
 let wrong = 0

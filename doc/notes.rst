@@ -29,6 +29,19 @@ Sampler
   conversion is never reported, because eoc is held low for the first conversion after
   reset release, and the start-up bench shows the second one correct.
 
+- The switch saw 2.06 V from gate to top plate at tt at turn-on. The 1 um top-to-gate
+  device raised the gate to vin plus the boost in 0.4 ns, while the top plate, which can
+  start 1.5 V below vin, lagged behind it. At 0.42 um the gate takes about 1 ns and the
+  peak is 1.91 V at tt.
+- With that fixed, ff at 1.89 V still put 1.97 to 1.99 V on devices, because each buffer
+  edge kicked the next node 50 to 100 mV past a rail through gate overlap. MOS loads on
+  trackb, trackd and trackbd, a narrower trackb pull-down and a half-width dummy on the
+  gate discharge node bring ff to 1.94 V, for 0.03 to 0.05 ns of extra turn-off.
+- At ff, 1.89 V, -40 C the sampling bench's track buffer, loaded by the two samplers
+  alone, overshot vdd by 73 mV and put 1.963 V on the track buffer's input devices. The
+  converter's track net also carries the sequencer's clear gates and about 15 fF of
+  wire, and the bench now loads track with both; the peak is then 1.941 V.
+
 Capacitor DAC
 -------------
 
@@ -86,3 +99,10 @@ Whole converter
 - A 32-conversion run took 9 CPU-minutes with ngspice's default solver. KLU makes it
   about 5, still above the 4 CPU-minute target. Loosening ``xtrtol`` for the XSPICE
   devices to 7 made it faster again but broke conversions, and was not kept.
+
+Regeneration bench
+------------------
+
+- In the first regeneration deck the altered source values went through as six-digit
+  text, so inputs below about 1 uV rounded away and the 1 uV decision read 2.2 to 2.9 ns.
+  The input halves now sit in series with the common mode.

@@ -6,6 +6,9 @@
 xtail tail clkc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinp dip inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xinn din inn tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* end dummies of the pair's row, off and shorted to tail
+xdummy1 tail vss tail vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xdummy2 tail vss tail vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * LATCH
 xlatnp latchp latchn dip vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -20,15 +23,18 @@ xrsdp dip clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xrsdn din clkc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * OUTPUT BUFFERS
-* The first inverter pairs a wide NMOS with a long PMOS, so it switches at 0.66 to
-* 0.69 V over the corners and stays low while both latch nodes pass mid-rail together.
+* The first inverter pairs a wide NMOS with a long PMOS, so it switches at 0.67 to
+* 0.70 V over the corners and stays low while both latch nodes pass mid-rail together.
+* The PMOS is 0.84 um wide because the drawn skew node carries about 2 fF of wiring,
+* and at 0.42 um its rise took over a third of the extracted decision time.
 xskpn skewp latchp vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xskpp skewp latchp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xskpp skewp latchp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xskbn skewn latchn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xskbp skewn latchn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmidpn midp skewp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xskbp skewn latchn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.84 um pulls mid down through about 3 fF of drawn wiring besides the output and XOR gates
+xmidpn midp skewp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmidpp midp skewp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmidnn midn skewn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmidnn midn skewn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmidnp midn skewn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * outputs drive 8 set gates and the ready gate, about 15 fF
 xoutpn outp midp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,13 +53,4 @@ xrdn1 ready outp rdna vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319
 xrdn2 rdna outn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xrdn3 ready midp rdnb vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xrdn4 rdnb midn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-
-* WIRE LOAD ESTIMATES
-cwlp latchp vss 0.5f
-cwln latchn vss 0.5f
-cwdp dip vss 0.3f
-cwdn din vss 0.3f
-cwop outp vss 2f
-cwon outn vss 2f
-cwrd ready vss 2f
 .ends

@@ -1,0 +1,489 @@
+drc off
+snap internal
+
+# PRIMITIVES
+proc seq_box {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc seq_via1 {x y} {
+    seq_box m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    seq_box m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    seq_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc seq_via2 {x y} {
+    seq_box m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    seq_box m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    seq_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# metal3 lane from y1 to y2
+proc seq_m3 {x y1 y2 {half 0.15}} {
+    seq_box m3 [expr {$x - $half}] [expr {min($y1, $y2) - 0.165}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.165}]
+}
+
+# One generated cell per device size, placed by the edge of its diffusion on the gate
+# side: the top for an nfet, the bottom for a pfet.
+proc seq_device {kind w l x yedge} {
+    global seq_cells
+    set key $kind/$w/$l
+    if {![info exists seq_cells($key)]} {
+        global seq_cell
+        set name seq_[array size seq_cells]
+        load seq_scratch
+        box [expr {[array size seq_cells] * 10}]um 0 [expr {[array size seq_cells] * 10}]um 0
+        if {$kind eq "n"} {
+            magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 guard 0 topc 1 botc 0
+        } else {
+            magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf 1 guard 0 topc 0 botc 1
+        }
+        set seq_cells($key) [instance list celldef $name]
+        load $seq_cell
+    }
+    if {$kind eq "n"} {
+        set y [expr {$yedge - ($w / 2.0 - 0.155)}]
+    } else {
+        set y [expr {$yedge + ($w / 2.0 - 0.18)}]
+    }
+    box 0 0 0 0
+    getcell $seq_cells($key) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+}
+
+# labelled port on metal
+proc seq_pin {name index layer x1 y1 x2 y2} {
+    seq_box $layer $x1 $y1 $x2 $y2
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    port make $index
+}
+
+# TAPS AND RAILS
+proc seq_rails {x1 x2 vss_y vdd_y nwell_y} {
+    foreach {y diff cont} [list $vss_y psd psc $vdd_y nsd nsc] {
+        seq_box m1 $x1 $y $x2 [expr {$y + 0.48}]
+        seq_box $diff [expr {$x1 + 0.2}] [expr {$y + 0.07}] [expr {$x2 - 0.2}] [expr {$y + 0.41}]
+        seq_box $cont [expr {$x1 + 0.32}] [expr {$y + 0.155}] [expr {$x2 - 0.32}] [expr {$y + 0.325}]
+        seq_box li [expr {$x1 + 0.24}] [expr {$y + 0.155}] [expr {$x2 - 0.24}] [expr {$y + 0.325}]
+        seq_box mcon [expr {$x1 + 0.34}] [expr {$y + 0.155}] [expr {$x2 - 0.34}] [expr {$y + 0.325}]
+    }
+    seq_box nwell $x1 $nwell_y $x2 [expr {$vdd_y + 0.7}]
+}
+
+# rail to metal3 lane
+proc seq_rail_tap {x y} {
+    seq_via1 $x $y
+    seq_via2 $x $y
+}
+
+# ROW
+# All sizes are in um. From the bottom a row holds the vss rail, the nfets with their
+# diffusion tops aligned, a channel of horizontal metal2 tracks, the pfets with their
+# diffusion bottoms aligned, and the vdd rail. Each source or drain reaches a rail, a
+# local-interconnect bridge to the facing terminal of the next column, or the metal1 lane
+# in the gap beside it, and lanes and gate stubs drop onto the tracks.
+# columns: one {pfet nfet} pair a column, each {} or {gate w l left right}
+# lanes: gap index and net, the gap being the one right of that column, or {pnet nnet}
+# for a gap whose p and n terminals meet different nets (the p net's track must lie
+# at least two above the n net's, so that the two lanes do not meet)
+# tracks: net and track index; points: net, an extra x on its track, and 1 where a via2
+# to metal3 goes there; width: "" to end the rails after the last lane
+proc seq_row {columns lanes tracks points rows {width ""}} {
+    global seq_track_y seq_lane_x seq_col_x
+    array set y $rows
+    array unset seq_track_y
+    for {set k 0} {$k < $y(tracks)} {incr k} {
+        set seq_track_y($k) [expr {$y(t0) + $y(pitch) * $k}]
+    }
+    array set track $tracks
+    array set xs {}
+
+    # columns and lanes
+    set x 0.6
+    set i 0
+    set edge 0
+    foreach column $columns {
+        set half 0.36
+        foreach dev $column {
+            if {$dev ne ""} { set half [expr {max($half, [lindex $dev 2] / 2.0 + 0.285)}] }
+        }
+        if {$i > 0} { set x [expr {$edge + 0.29 + $half}] }
+        set seq_col_x($i) $x
+        set seq_lane_x($i) [expr {$x + $half + 0.29}]
+        set edge $seq_lane_x($i)
+        incr i
+    }
+    set count $i
+
+    # devices, rails and gate stubs
+    for {set i 0} {$i < $count} {incr i} {
+        set x $seq_col_x($i)
+        lassign [lindex $columns $i] pdev ndev
+        foreach kind {p n} dev [list $pdev $ndev] {
+            if {$dev eq ""} continue
+            lassign $dev gate w l left right
+            if {$kind eq "p"} {
+                seq_device p $w $l $x $y(pbot)
+                set ytop [expr {$y(pbot) + $w}]
+                set ybot $y(pbot)
+            } else {
+                seq_device n $w $l $x $y(ntop)
+                set ytop $y(ntop)
+                set ybot [expr {$y(ntop) - $w}]
+            }
+            set side [expr {$l / 2.0 + 0.145}]
+            foreach net [list $left $right] sx [list [expr {$x - $side}] [expr {$x + $side}]] {
+                if {$net eq "vdd"} {
+                    seq_box m1 [expr {$sx - 0.115}] $ybot [expr {$sx + 0.115}] [expr {$y(vdd) + 0.2}]
+                } elseif {$net eq "vss"} {
+                    seq_box m1 [expr {$sx - 0.115}] [expr {$y(vss) + 0.3}] [expr {$sx + 0.115}] $ytop
+                }
+            }
+            if {$gate eq "vdd" || $gate eq "vss"} { error "gate $gate in a row" }
+            set ty $seq_track_y($track($gate))
+            lappend xs($gate) $x
+            if {$kind eq "n"} {
+                seq_box m1 [expr {$x - 0.13}] [expr {$y(ntop) + 0.2}] [expr {$x + 0.13}] $ty
+            } else {
+                seq_box m1 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] [expr {$y(pbot) - 0.25}]
+            }
+            seq_via1 $x $ty
+        }
+    }
+
+    # bridges and lanes in each gap
+    array set lane $lanes
+    for {set i 0} {$i < $count} {incr i} {
+        set lx $seq_lane_x($i)
+        array unset reach
+        set own(p) ""
+        set own(n) ""
+        if {[info exists lane($i)]} {
+            if {[llength $lane($i)] == 2} {
+                lassign $lane($i) own(p) own(n)
+            } else {
+                set own(p) $lane($i)
+                set own(n) $lane($i)
+            }
+        }
+        foreach kind {p n} row_index {0 1} {
+            set lnet ""
+            set rnet ""
+            set ldev [lindex $columns $i $row_index]
+            set rdev [lindex $columns [expr {$i + 1}] $row_index]
+            if {$ldev ne ""} { set lnet [lindex $ldev 4] }
+            if {$rdev ne ""} { set rnet [lindex $rdev 3] }
+            set yb [expr {$kind eq "p" ? $y(pbot) + 0.21 : $y(ntop) - 0.21}]
+            set lsx 0
+            set rsx 0
+            if {$ldev ne ""} {
+                set lsx [expr {$seq_col_x($i) + [lindex $ldev 2] / 2.0 + 0.145}]
+            }
+            if {$rdev ne ""} {
+                set rsx [expr {$seq_col_x([expr {$i + 1}]) - [lindex $rdev 2] / 2.0 - 0.145}]
+            }
+            if {$lnet ne "" && $lnet eq $rnet && $lnet ni {vdd vss}} {
+                seq_box li $lsx [expr {$yb - 0.085}] $rsx [expr {$yb + 0.085}]
+            }
+            foreach net [list $lnet $rnet] sx [list $lsx $rsx] {
+                if {$net eq "" || $net in {vdd vss}} continue
+                if {$own($kind) eq $net} {
+                    seq_box m1 [expr {min($sx, $lx) - 0.1}] [expr {$yb - 0.1}] [expr {max($sx, $lx) + 0.1}] [expr {$yb + 0.1}]
+                    lappend reach($net) $yb
+                } elseif {!($lnet eq $rnet)} {
+                    # an unbridged terminal must have the lane
+                    error "gap $i: $net has no lane"
+                }
+            }
+        }
+        foreach net [lsort -unique [list $own(p) $own(n)]] {
+            if {$net eq "" || $net eq "-"} continue
+            set ty $seq_track_y($track($net))
+            lappend reach($net) $ty
+            seq_box m1 [expr {$lx - 0.1}] [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.1}] \
+                [expr {$lx + 0.1}] [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.1}]
+            seq_via1 $lx $ty
+            lappend xs($net) $lx
+        }
+    }
+
+    # extra points on tracks
+    foreach {net px via} $points {
+        if {$via} { seq_via2 $px $seq_track_y($track($net)) }
+        lappend xs($net) $px
+    }
+
+    # tracks, checked for overlap
+    set used {}
+    foreach net [array names xs] {
+        set k $track($net)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs($net)] - 0.185}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs($net)] + 0.185}]
+        foreach other $used {
+            lassign $other onet ok ox1 ox2
+            if {$ok == $k && $x1 < $ox2 + 0.14 && $ox1 < $x2 + 0.14} {
+                error "track $k: $net meets $onet"
+            }
+        }
+        lappend used [list $net $k $x1 $x2]
+        set ty $seq_track_y($k)
+        seq_box m2 $x1 [expr {$ty - 0.07}] $x2 [expr {$ty + 0.07}]
+        # Minimum-width tracks couple less. Pads closer than 0.8 um are joined, so that no
+        # notch is left between them.
+        set points [lsort -real $xs($net)]
+        foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+            if {$b - $a < 0.8} {
+                seq_box m2 $a [expr {$ty - 0.13}] $b [expr {$ty + 0.13}]
+            }
+        }
+    }
+
+    if {$width eq ""} { set width [expr {$edge + 0.4}] }
+    seq_rails 0 $width $y(vss) $y(vdd) [expr {$y(pbot) - 0.8}]
+    return $width
+}
+
+# supply lanes on metal3, tied to both rails
+proc seq_supply {rows height} {
+    global x_vss x_vdd
+    array set y $rows
+    foreach x [list $x_vss $x_vdd] {
+        seq_box m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $height
+    }
+    seq_rail_tap $x_vss [expr {$y(vss) + 0.24}]
+    seq_rail_tap $x_vdd [expr {$y(vdd) + 0.24}]
+}
+
+proc seq_cell_new {name} {
+    global seq_cell
+    set seq_cell $name
+    load $name
+}
+
+foreach name {sar_sequencer sar_seq_slice sar_seq_clkgen seq_scratch} {
+    file delete -force $name.mag
+}
+
+# METAL3 LANES
+# x of the lanes that run through the rows
+set x_ck2 3.2
+set x_track 4.5
+set x_ck3 5.8
+set x_qb 7.75
+set x_q 9.05
+set x_vss 10.35
+set x_ready 12.3
+set x_outp 13.6
+set x_vdd 16.2
+set x_trackb 18.8
+set x_outn 22.7
+set x_res 28.55
+
+# CLKC GENERATOR
+seq_cell_new sar_seq_clkgen
+set gen_rows {vss 0 ntop 2.9 t0 3.45 tracks 5 pitch 0.42 pbot 5.73 vdd 9.2}
+set gen_columns {
+    {{readyd 3 0.15 vdd ck2} {readyd 2 0.15 vss ck2m}}
+    {{readyc 3 0.15 ck2 vdd} {readyc 2 0.15 ck2m ck2}}
+    {{readyc 3 0.15 vdd ck3m} {readyc 1.28 0.15 vss ck3}}
+    {{readyd 3 0.15 ck3m ck3} {readyd 1.28 0.15 ck3 vss}}
+    {{readye 1.68 0.15 vdd readyd} {readye 0.84 0.15 vss readyd}}
+    {{readyc 0.84 0.15 vdd readye} {readyc 0.42 0.15 vss readye}}
+    {{readyb 3 0.15 vdd readyc} {readyb 1.5 0.15 vss readyc}}
+    {{ready 1.68 0.15 vdd readyb} {ready 0.84 0.15 vss readyb}}
+    {{track 3 0.15 vdd trackb} {track 1.5 0.15 vss trackb}}
+    {{trackb 1 0.15 vdd trackdly} {trackb 0.42 0.5 vss trackdly}}
+    {{trackdly 0.42 0.5 vdd trackd} {trackdly 0.84 0.15 vss trackd}}
+    {{trackd 1.26 0.15 vdd clkcb} {trackd 1.26 0.15 vss clkbm2}}
+    {{god 1.26 0.15 clkcb vdd} {god 1.26 0.15 clkbm2 clkbm1}}
+    {{go 1.26 0.15 vdd clkcb} {go 1.26 0.15 clkbm1 clkcb}}
+    {{clkcb 3 0.15 vdd clkc} {clkcb 1.5 0.15 vss clkc}}
+    {{go 1 0.15 vdd godly} {go 0.42 0.15 vss godly}}
+    {{godly 0.42 0.15 vdd god} {godly 0.84 0.15 vss god}}
+    {{curhi 3 0.15 vdd gom1} {curhi 0.84 0.15 vss go}}
+    {{curlo 3 0.15 gom1 gom2} {curlo 0.84 0.15 go vss}}
+    {{done 3 0.15 gom2 go} {done 0.84 0.15 vss go}}
+    {{doneb 1.68 0.15 vdd done} {doneb 0.84 0.15 vss done}}
+    {{res0 0.84 0.15 vdd doneb} {res0 0.42 0.15 vss doneb}}
+    {{resn4 1.68 0.15 vdd curhi} {resn4 1.5 0.15 vss curhim3}}
+    {{resn5 1.68 0.15 curhi vdd} {resn5 1.5 0.15 curhim3 curhim2}}
+    {{resn6 1.68 0.15 vdd curhi} {resn6 1.5 0.15 curhim2 curhim1}}
+    {{resn7 1.68 0.15 curhi vdd} {resn7 1.5 0.15 curhim1 curhi}}
+    {{resn0 1.68 0.15 vdd curlo} {resn0 1.5 0.15 vss curlom3}}
+    {{resn1 1.68 0.15 curlo vdd} {resn1 1.5 0.15 curlom3 curlom2}}
+    {{resn2 1.68 0.15 vdd curlo} {resn2 1.5 0.15 curlom2 curlom1}}
+    {{resn3 1.68 0.15 curlo vdd} {resn3 1.5 0.15 curlom1 curlo}}
+}
+set gen_lanes {
+    0 ck2 1 ck2 2 ck3 3 ck3 4 readyd 5 readye 6 readyc 7 readyb 8 trackb 9 trackdly
+    10 trackd 11 clkcb 13 clkcb 14 clkc 15 godly 16 god 17 go 19 go 20 done 21 doneb
+    22 curhi 24 curhi 25 curhi 26 curlo 28 curlo 29 curlo
+}
+set gen_tracks {
+    readyd 0 readyb 0 trackb 0 clkc 0 godly 0 done 0
+    resn0 0 resn1 0 resn2 0 resn3 0 resn4 0 resn5 0 resn6 0 resn7 0
+    ck2 1 ck3 1 ready 1 trackdly 1 trackd 1 clkcb 1 curhi 1
+    readyc 2 god 2 curlo 2
+    track 3 go 3 doneb 3
+    readye 4 res0 4
+}
+
+set gen_points [list ck2 $x_ck2 1 track $x_track 1 ck3 $x_ck3 1 ready $x_ready 1 \
+    trackb $x_trackb 1 res0 $x_res 1]
+set width [seq_row $gen_columns $gen_lanes $gen_tracks $gen_points $gen_rows]
+
+# resn lands on the gate stub of its NAND4 input
+foreach k {4 5 6 7 0 1 2 3} column {22 23 24 25 26 27 28 29} {
+    set x_resn($k) $seq_col_x($column)
+    seq_via2 $x_resn($k) $seq_track_y(0)
+}
+set gen_height 10.3
+seq_supply $gen_rows $gen_height
+array set gen_y [array get seq_track_y]
+array set gen_lane [array get seq_lane_x]
+
+# lanes that end in the generator, and lanes that pass on to the pins at its top
+foreach {x y} [list $x_ck2 $gen_y(1) $x_ck3 $gen_y(1) $x_trackb $gen_y(0) $x_res $gen_y(4)] {
+    seq_m3 $x 0 $y
+}
+foreach k {0 1 2 3 4 5 6 7} {
+    seq_m3 $x_resn($k) 0 $gen_y(0)
+}
+foreach x [list $x_track $x_ready $x_outp $x_outn] {
+    seq_box m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $gen_height
+}
+
+# BIT SLICE
+# The first slice's qin and qbin are tied to vdd and vss in the top cell.
+seq_cell_new sar_seq_slice
+set slice_rows {vss 0 ntop 1.9 t0 2.45 tracks 7 pitch 0.42 pbot 5.57 vdd 7.72}
+set slice_height 8.82
+set slice_columns {
+    {{qin 0.84 0.15 vdd s1} {qin 0.42 0.15 vss n1}}
+    {{ck2 0.42 0.15 s1 n1} {ck2 0.42 0.15 vss s3}}
+    {{track 0.84 0.15 vdd s2} {n1 0.64 0.15 s3 n2}}
+    {{ck2 0.84 0.15 s2 n2} {track 0.42 0.15 n2 vss}}
+    {{n2 0.84 0.15 vdd qb} {ck3 0.84 0.15 vss s4}}
+    {{} {n2 1 0.15 s4 qb}}
+    {{qb 1.68 0.15 vdd q} {qb 0.84 0.15 vss q}}
+    {{qbin 1.68 0.15 vdd tokenm} {qbin 0.84 0.15 vss token}}
+    {{q 1.68 0.15 tokenm token} {q 0.84 0.15 token vss}}
+    {{ready 0.42 0.15 vdd setpb} {ready 0.64 0.15 vss setpm2}}
+    {{outp 0.42 0.15 setpb vdd} {outp 0.64 0.15 setpm2 setpm1}}
+    {{token 0.42 0.15 vdd setpb} {token 0.64 0.15 setpm1 setpb}}
+    {{holdp 1.2 0.15 vdd dp} {holdp 1 0.15 vss latpm}}
+    {{setpb 1.2 0.15 dp vdd} {setpb 1 0.15 latpm dp}}
+    {{trackb 1.2 0.15 vdd holdp} {trackb 1 0.15 vss holdpm}}
+    {{dp 1.2 0.15 holdp vdd} {dp 1 0.15 holdpm holdp}}
+    {{ready 0.42 0.15 vdd setnb} {ready 0.64 0.15 vss setnm2}}
+    {{outn 0.42 0.15 setnb vdd} {outn 0.64 0.15 setnm2 setnm1}}
+    {{token 0.42 0.15 vdd setnb} {token 0.64 0.15 setnm1 setnb}}
+    {{holdn 1.2 0.15 vdd dn} {holdn 1 0.15 vss latnm}}
+    {{setnb 1.2 0.15 dn vdd} {setnb 1 0.15 latnm dn}}
+    {{trackb 1.2 0.15 vdd holdn} {trackb 1 0.15 vss holdnm}}
+    {{dn 1.2 0.15 holdn vdd} {dn 1 0.15 holdnm holdn}}
+    {{holdn 1.68 0.15 vdd res} {holdn 0.64 0.15 vss resm}}
+    {{holdp 1.68 0.15 res vdd} {holdp 0.64 0.15 resm res}}
+    {{token 1.68 0.15 vdd resn} {token 1 0.15 vss resnm}}
+    {{dp 0.42 0.15 resn resnp} {dp 1 0.15 resnm resn}}
+    {{dn 0.42 0.15 resnp vdd} {dn 1 0.15 resn resnm}}
+}
+set slice_lanes {
+    0 n1 1 n1 2 n2 3 n2 4 qb 5 qb 6 q 7 token 8 token 9 setpb 11 setpb 12 dp 13 dp
+    14 holdp 15 holdp 16 setnb 18 setnb 19 dn 20 dn 21 holdn 22 holdn 23 res 24 res
+    25 {resn resnm} 26 resn 27 resnm
+}
+set slice_tracks {
+    n1 0 ck3 0 qbin 0 token 0 resnm 0
+    qin 1 ready 1 setnb 1 res 1
+    track 2 qb 2 setpb 2 trackb 2 resn 2
+    n2 3 q 3 outp 3 holdp 3
+    ck2 4 dp 4
+    outn 5 holdn 5
+    dn 6
+}
+set slice_points [list ck2 $x_ck2 1 track $x_track 1 ck3 $x_ck3 1 ready $x_ready 1 \
+    outp $x_outp 1 trackb $x_trackb 1 outn $x_outn 1 \
+    q $x_q 0 qin $x_q 0 qb $x_qb 0 qbin $x_qb 0 res $x_res 0]
+foreach k {0 1 2 3 4 5 6 7} {
+    lappend slice_points resn $x_resn($k) 0
+}
+seq_row $slice_columns $slice_lanes $slice_tracks $slice_points $slice_rows $width
+array set slice_y [array get seq_track_y]
+array set slice_lane [array get seq_lane_x]
+seq_supply $slice_rows $slice_height
+foreach x [list $x_ck2 $x_track $x_ck3 $x_ready $x_outp $x_trackb $x_outn] {
+    seq_box m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $slice_height
+}
+
+# TOP
+# Slice r holds bit 7 - r. The token chain climbs from slice to slice on metal3.
+seq_cell_new sar_sequencer
+for {set r 0} {$r < 8} {incr r} {
+    box 0 0 0 0
+    getcell sar_seq_slice child 0 0 parent 0um [format %.3fum [expr {$r * $slice_height}]]
+}
+set gen_base [expr {8 * $slice_height}]
+box 0 0 0 0
+getcell sar_seq_clkgen child 0 0 parent 0um [format %.3fum $gen_base]
+
+for {set r 0} {$r < 7} {incr r} {
+    set base [expr {$r * $slice_height}]
+    set next [expr {$base + $slice_height}]
+    foreach x [list $x_q $x_qb] from [list $slice_y(3) $slice_y(2)] to [list $slice_y(1) $slice_y(0)] {
+        seq_via2 $x [expr {$base + $from}]
+        seq_via2 $x [expr {$next + $to}]
+        seq_m3 $x [expr {$base + $from}] [expr {$next + $to}]
+    }
+}
+
+# first slice: q before it is vdd, qb is vss
+set x_tie 1.25
+set vdd_tap [expr {[dict get $slice_rows vdd] + 0.24}]
+seq_via2 $x_tie $slice_y(1)
+seq_m3 $x_tie $slice_y(1) $vdd_tap
+seq_rail_tap $x_tie $vdd_tap
+seq_via2 $x_qb $slice_y(0)
+seq_m3 $x_qb $slice_y(0) 0.24
+seq_rail_tap $x_qb 0.24
+
+# resolved signals up to the generator
+foreach k {7 6 5 4 3 2 1 0} {
+    set y [expr {(7 - $k) * $slice_height + $slice_y(2)}]
+    seq_via2 $x_resn($k) $y
+    seq_m3 $x_resn($k) $y $gen_base
+}
+set y [expr {7 * $slice_height + $slice_y(1)}]
+seq_via2 $x_res $y
+seq_m3 $x_res $y $gen_base
+
+# PORTS
+set top [expr {$gen_base + $gen_height}]
+set index 1
+foreach {name x} [list track $x_track ready $x_ready outp $x_outp outn $x_outn] {
+    seq_pin $name $index m3 [expr {$x - 0.15}] [expr {$top - 0.6}] [expr {$x + 0.15}] $top
+    incr index
+}
+seq_pin clkc $index m2 [expr {$gen_lane(14) - 0.16}] [expr {$gen_base + $gen_y(0) - 0.13}] \
+    [expr {$gen_lane(14) + 0.16}] [expr {$gen_base + $gen_y(0) + 0.13}]
+incr index
+foreach rail {dp dn} lane {13 20} track {4 6} {
+    foreach k {7 6 5 4 3 2 1 0} {
+        set y [expr {(7 - $k) * $slice_height + $slice_y($track)}]
+        seq_pin $rail$k $index m2 [expr {$slice_lane($lane) - 0.16}] [expr {$y - 0.13}] \
+            [expr {$slice_lane($lane) + 0.16}] [expr {$y + 0.13}]
+        incr index
+    }
+}
+seq_pin done $index m2 [expr {$gen_lane(20) - 0.16}] [expr {$gen_base + $gen_y(0) - 0.13}] \
+    [expr {$gen_lane(20) + 0.16}] [expr {$gen_base + $gen_y(0) + 0.13}]
+incr index
+foreach name {vdd vss} x [list $x_vdd $x_vss] {
+    seq_pin $name $index m3 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] $top
+    incr index
+}
+
+writeall force
+gds write sar_sequencer.gds
+quit -noprompt
