@@ -14,16 +14,18 @@ $(BUILD)/sar_ctrl_cosim.vvp: rtl/sar_ctrl.sv bench/sar_ctrl_cosim.sv
 	iverilog -g2012 -Wall -o $@ -s sar_ctrl_cosim $^
 
 # CORE LAYOUT
-# Magic writes its .mag cells into the current folder, so it runs inside build/layout.
+# One Magic session draws both cells. Magic writes its .mag cells into the
+# current folder, so it runs inside build/layout.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := sar_comparator sar_sequencer
+LAYOUT_GDS := $(BUILD)/layout/sar_comparator.gds $(BUILD)/layout/sar_sequencer.gds
 
-layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+layout: $(LAYOUT_GDS)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(LAYOUT_GDS) &: layout/core.tcl
 	@mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
-	@test -s $@ || { echo "layout: $@ was not written"; tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	rm -f $(LAYOUT_GDS)
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null > core.log 2>&1 || { tail -20 core.log; exit 1; }
+	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "layout: $$gds was not written"; tail -20 $(BUILD)/layout/core.log; exit 1; }; done
 
 # SIZING DATA
 tables:

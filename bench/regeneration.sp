@@ -43,9 +43,10 @@ cseqclkc seqclkc 0 15f
 
 .control
 let tstop = 10n
-* Normal conversion time of the loop at ss, -40 C, 1.71 V, from the conversion bench.
+* Normal conversion time of the loop at ss, -40 C, 1.71 V, from the conversion bench
+* with the comparator and sequencer extracted (signoff sim ... conversion --corner ss --at temp=-40).
 * The window below holds for that corner only.
-let t0_conversion = 29.2n
+let t0_conversion = 41.6n
 let limit = 45n
 
 * TRIP POINT

@@ -100,6 +100,43 @@ Whole converter
   about 5, still above the 4 CPU-minute target. Loosening ``xtrtol`` for the XSPICE
   devices to 7 made it faster again but broke conversions, and was not kept.
 
+Layout and extraction
+---------------------
+
+- In the comparator's first layout the drain tracks of the input pair sat at two
+  heights, dip nearer the pair than din, and the extracted offset was 2.4 mV at tt.
+  The tracks now change height at the centre line, so that dip on the left is the mirror
+  image of din on the right, and twin nets share a track height in every channel.
+- The comparator's drawn wiring was 15 to 30 times the schematic's estimates (9 fF on
+  dip and din, 7 fF on each latch node), and the first extracted decision took 1.21 ns
+  at tt against 0.61 ns on the schematic. The second layout lets the pair's drains
+  and the latch sources share one channel and the latch gates of both rows meet in the
+  next, which shortens the jumpers; the extracted
+  decision is 0.84 ns at tt with a large input.
+- Netgen kept the input pair's shorted dummies as devices and LVS failed on a count.
+  The schematic now holds the two dummies (gate, drain and source on the tail), as they
+  are drawn.
+- Magic's Tcl took ``7 / 2`` as integer division and placed a row half a pitch off; every
+  coordinate is now computed in floating point.
+- A second run of the layout script loaded the last build's ``.mag`` and drew on top of
+  it. The script deletes each cell's ``.mag`` before drawing it.
+- ``magic::gencell`` drew nothing on its first call in a fresh cell without a box, and
+  two calls with one name returned the first device. The script sets a box first and
+  names each generated device by its size.
+- The sequencer's drawn wires loaded ready with 43 fF, trackb with 44 fF and the clkc
+  generator's inner nets with 27 fF, against the few femtofarads of the estimates. The
+  loop at ss went from 22.8 ns on the schematic to 36.0 ns extracted, 43.7 ns with the
+  first comparator layout as well. The ready and track buffers were widened, the DAC
+  delay line shortened (0.15 um gates) and the track delay line cut to one 0.5 um stage.
+- A wider track pitch in the slice gave less coupling but longer wires, and the loop
+  was slower; the pitch is back at 0.42 um.
+- Notches narrower than the minimum spacing where a via pad met a track end failed
+  met1.2 and met2.2 in the KLayout deck. The pads and track ends were redrawn to fill
+  them.
+- The per-slice OAI21 that makes resn needs a seventh horizontal track in the slice.
+- Shortening the clkc generator's delay lines further gained little loop time and took
+  margin from ck3 against the token clock, so they were shortened only as far as above.
+
 Regeneration bench
 ------------------
 
