@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all setup rtl layout tables budget stimulus stimulus-check test run signoff check clean crossings
+.PHONY: all setup rtl layout pictures tables budget stimulus stimulus-check test run signoff check clean crossings
 
 all: rtl
 
@@ -27,6 +27,12 @@ $(LAYOUT_GDS) &: layout/core.tcl
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null > core.log 2>&1 || { tail -20 core.log; exit 1; }
 	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "layout: $$gds was not written"; tail -20 $(BUILD)/layout/core.log; exit 1; }; done
 
+# Pictures of the two cells in doc/, from the GDS just built (klayout's own renderer).
+pictures: layout
+	for cell in sar_comparator sar_sequencer; do \
+	  klayout -zz -r layout/snapshot.py -rd gds=$(BUILD)/layout/$$cell.gds -rd png=doc/$$cell.png -rd width=500 -rd height=900 || exit 1; \
+	done
+
 # SIZING DATA
 tables:
 	$(PYTHON) python/jarasyncsar/tables.py --out $(BUILD)/tables
@@ -46,11 +52,11 @@ test:
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r python/requirements.txt
 
-run: setup rtl
+run: setup rtl layout
 	signoff sim $(CONFIG) dc_levels --corner tt
 	@cat $(BUILD)/signoff/sar_adc.sim.dc_levels/spec/dc_levels/tt/codes.txt
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # CORNER CROSSINGS
@@ -65,9 +71,17 @@ clean:
 	rm -rf $(BUILD)
 
 # CONTINUOUS INTEGRATION
-check: rtl tables stimulus-check
+# The drawn core's own configuration, then the whole converter; both always run, and
+# the pending list is printed whatever their verdicts. signoff starts the runs in the
+# order of the rows, which puts the 25 MS/s run (about 25 CPU-minutes) behind the
+# sampled block runs; with two workers a core it starts within minutes.
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+
+check: rtl layout tables stimulus-check
 	cd python && $(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; echo "== signoff/pending =="; cat signoff/pending; exit $$status
+	signoff run signoff/sar_core.toml -j $(SIGNOFF_JOBS); core=$$?; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS); status=$$?; \
+	echo "== signoff/pending =="; cat signoff/pending; exit $$(( core || status ))
 
 stimulus-check:
 	@$(PYTHON) python/jarasyncsar/levels.py --out $(BUILD)/stimulus_check

@@ -144,3 +144,50 @@ Second review
      - The control sets track asynchronously while reset is low, which clears the
        sequencer.
      - Row ``reset_clears_rails`` (bench ``startup``, every corner).
+
+Repairs after the first landing
+-------------------------------
+
+The review of the first landing, on the schematic, found three more cases. Each repair
+has its run; the figures are those of the runs named, with the comparator and sequencer
+extracted from their layouts unless marked otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The sampler's devices reached 2.06 V (tt) and 2.04 V (ff) at turn-on, up to 1.1 ns
+       above 1.95 V over the sampling bench's five windows.
+     - serious
+     - The top-to-gate device was narrowed from 1 to 0.42 um, so the gate climbs over
+       about 1 ns and the top plate follows within 1.92 V; the first track buffer's NMOS
+       was narrowed to 0.42 um, MOS loads on trackb, trackd and trackbd take up the
+       kicks past the rails, and a half-width dummy on the gate discharge takes back its
+       channel charge. The sampling bench's track net now carries the sequencer's clear
+       gates and a wire, as in the converter.
+     - Project row ``sampler_stress`` (``sampling.stress_peak_v`` at most 1.95 V, tt, ss
+       and ff): 1.911 (tt), 1.918 (ss), 1.930 (ff) V, and 1.941 V at ff, -40 C in the
+       crossings (``make crossings``); the sampling rows keep their margin.
+   * - L2
+     - At ss, -40 C, 1.71 V an input on a threshold held the first decision for 8.5 ns.
+     - moderate
+     - The comparator's regeneration is measured and printed for the datasheet; it gates
+       nothing. The 8.5 ns decision was the simulator's exact balance at the first
+       conversion, not a regeneration time (doc/notes.rst, regeneration bench).
+     - Bench ``regeneration`` (``signoff sim signoff/sar_adc.toml regeneration --corner
+       ss``): decision times at 1 mV, 100 uV, 10 uV and 1 uV of input, the time
+       constant and the input window that stretches a conversion past 45 ns.
+   * - L3
+     - A 32-conversion run took 4.8 CPU-minutes on the schematic against a 4 CPU-minute
+       target.
+     - moderate
+     - Measured again with the extracted core; still over the target, it stands in the
+       pending list with its figure and cause.
+     - ``signoff sim signoff/sar_adc.toml dc_levels --corner tt`` alone on the machine;
+       row ``cpu_32_conversions`` of signoff/pending.

@@ -99,6 +99,16 @@ Whole converter
 - A 32-conversion run took 9 CPU-minutes with ngspice's default solver. KLU makes it
   about 5, still above the 4 CPU-minute target. Loosening ``xtrtol`` for the XSPICE
   devices to 7 made it faster again but broke conversions, and was not kept.
+- Any XSPICE instance in a deck makes ngspice take about 2.5 times as many timepoints
+  through each conversion. In a 120 ns slice of the tt dc_levels deck, 617 timepoints
+  were accepted with the control replaced by a pulse source and 1520 with only an
+  unconnected ``d_pullup`` and ``d_inverter`` added, and 1529 with the control's
+  ``d_cosim`` and its bridges. Loading the devices takes about 80 % of the transient
+  time, so the time grows with the timepoints. Every
+  whole-converter bench runs the control through ``d_cosim``, so each conversion costs
+  about 45 CPU-seconds at tt with the extracted core. In the same deck on this machine
+  the netlists of the first landing took 43 CPU-seconds a conversion, so the
+  4.8 CPU-minutes measured for them before do not reproduce here.
 
 Layout and extraction
 ---------------------
@@ -136,6 +146,17 @@ Layout and extraction
 - The per-slice OAI21 that makes resn needs a seventh horizontal track in the slice.
 - Shortening the clkc generator's delay lines further gained little loop time and took
   margin from ck3 against the token clock, so they were shortened only as far as above.
+- With the core extracted the whole converter drew 303.8 uW at tt against 300 (171 on
+  the schematic). In the sequencer bench at tt the comparator's supply went from 38 to
+  73 uW, since it drives ready, outp and outn through the sequencer's wiring, and the
+  sequencer's from 97 to 170 uW. ready alone carries 43 fF of drawn wire, most of it on
+  its metal2 track in each of the eight slices, where it runs beside token and setpb.
+  Moving the lanes of the nets that switch in every bit cycle (ck2, ck3, ready, outp,
+  outn) from metal3 to metal4 gave 300.3 uW; the row stays open.
+- The 25 MS/s run with the extracted core stopped at 151 ns with ngspice's 'time
+  reversal in Icarus Shim VPI': a timepoint that had already called the control's
+  ``d_cosim`` was rejected, and the next call came earlier. The 16 MS/s runs did not
+  meet it. The stretch row rate_25msps has no figure until the bench avoids it.
 
 Regeneration bench
 ------------------

@@ -340,9 +340,26 @@ proc seq_via2 {x y} {
     seq_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# The metal3 pad is taller than the via for its minimum area (0.24 um2), and wider
+# for the 0.09 um enclosure that via3.5 asks on two adjacent edges.
+proc seq_via3 {x y} {
+    seq_box m3 [expr {$x - 0.19}] [expr {$y - 0.32}] [expr {$x + 0.19}] [expr {$y + 0.32}]
+    seq_box m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    seq_box via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # metal3 lane from y1 to y2
 proc seq_m3 {x y1 y2 {half 0.15}} {
     seq_box m3 [expr {$x - $half}] [expr {min($y1, $y2) - 0.165}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.165}]
+}
+
+# Nets that switch in every bit cycle run their lanes on metal4, which sits further
+# from the tracks and rails below: on metal3 they carried 43 fF (ready), 27 fF (ck2),
+# 16 fF (ck3) and 17 fF (outp, outn) and cost about 95 uW at tt over the schematic.
+set seq_m4_nets {ck2 ck3 ready outp outn}
+
+proc seq_m4 {x y1 y2} {
+    seq_box m4 [expr {$x - 0.17}] [expr {min($y1, $y2) - 0.17}] [expr {$x + 0.17}] [expr {max($y1, $y2) + 0.17}]
 }
 
 # One generated cell per device size, placed by the edge of its diffusion on the gate
@@ -530,8 +547,10 @@ proc seq_row {columns lanes tracks points rows {width ""}} {
     }
 
     # extra points on tracks
+    global seq_m4_nets
     foreach {net px via} $points {
         if {$via} { seq_via2 $px $seq_track_y($track($net)) }
+        if {$via && $net in $seq_m4_nets} { seq_via3 $px $seq_track_y($track($net)) }
         lappend xs($net) $px
     }
 
@@ -586,8 +605,8 @@ foreach name {sar_sequencer sar_seq_slice sar_seq_clkgen seq_scratch} {
     file delete -force $name.mag
 }
 
-# METAL3 LANES
-# x of the lanes that run through the rows
+# LANES
+# x of the lanes that run through the rows, on metal3 or, for seq_m4_nets, metal4
 set x_ck2 3.2
 set x_track 4.5
 set x_ck3 5.8
@@ -665,14 +684,18 @@ array set gen_y [array get seq_track_y]
 array set gen_lane [array get seq_lane_x]
 
 # lanes that end in the generator, and lanes that pass on to the pins at its top
-foreach {x y} [list $x_ck2 $gen_y(1) $x_ck3 $gen_y(1) $x_trackb $gen_y(0) $x_res $gen_y(4)] {
+foreach {x y} [list $x_trackb $gen_y(0) $x_res $gen_y(4)] {
     seq_m3 $x 0 $y
+}
+foreach {x y} [list $x_ck2 $gen_y(1) $x_ck3 $gen_y(1)] {
+    seq_m4 $x 0 $y
 }
 foreach k {0 1 2 3 4 5 6 7} {
     seq_m3 $x_resn($k) 0 $gen_y(0)
 }
-foreach x [list $x_track $x_ready $x_outp $x_outn] {
-    seq_box m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $gen_height
+seq_box m3 [expr {$x_track - 0.15}] 0 [expr {$x_track + 0.15}] $gen_height
+foreach x [list $x_ready $x_outp $x_outn] {
+    seq_box m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] $gen_height
 }
 
 # BIT SLICE
@@ -734,8 +757,11 @@ seq_row $slice_columns $slice_lanes $slice_tracks $slice_points $slice_rows $wid
 array set slice_y [array get seq_track_y]
 array set slice_lane [array get seq_lane_x]
 seq_supply $slice_rows $slice_height
-foreach x [list $x_ck2 $x_track $x_ck3 $x_ready $x_outp $x_trackb $x_outn] {
+foreach x [list $x_track $x_trackb] {
     seq_box m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $slice_height
+}
+foreach x [list $x_ck2 $x_ck3 $x_ready $x_outp $x_outn] {
+    seq_box m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] $slice_height
 }
 
 # TOP
@@ -782,8 +808,8 @@ seq_m3 $x_res $y $gen_base
 # PORTS
 set top [expr {$gen_base + $gen_height}]
 set index 1
-foreach {name x} [list track $x_track ready $x_ready outp $x_outp outn $x_outn] {
-    seq_pin $name $index m3 [expr {$x - 0.15}] [expr {$top - 0.6}] [expr {$x + 0.15}] $top
+foreach {name x layer half} [list track $x_track m3 0.15 ready $x_ready m4 0.17 outp $x_outp m4 0.17 outn $x_outn m4 0.17] {
+    seq_pin $name $index $layer [expr {$x - $half}] [expr {$top - 0.6}] [expr {$x + $half}] $top
     incr index
 }
 seq_pin clkc $index m2 [expr {$gen_lane(14) - 0.16}] [expr {$gen_base + $gen_y(0) - 0.13}] \

@@ -1,4 +1,5 @@
-# Renders a GDS into a small PNG with the kit's layer colours.
+# Renders a GDS into a small PNG with the kit's layer colours (make pictures writes
+# doc/sar_comparator.png and doc/sar_sequencer.png with it).
 # klayout -zz -r layout/snapshot.py -rd gds=build/layout/CELL.gds -rd png=doc/CELL.png
 import os
 

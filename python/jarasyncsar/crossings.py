@@ -41,8 +41,26 @@ FIGURES = {
 }
 
 
+# Cells that signoff sim must not report among those simulated from their schematics:
+# the comparator and the sequencer are to come from their extracted layouts.
+DRAWN_CELLS = ("sar_comparator", "sar_sequencer")
+
+
 class CrossingError(Exception):
     pass
+
+
+def check_source(text, bench):
+    """signoff sim names the cells that it took from their schematics in one line
+    'Schematic of A, B; runs in ...', or prints 'Configured netlists; ...' when it took
+    none; the drawn cells must be in neither."""
+    found = re.findall(r"^Not a sign-off\. (?:Schematic of ([^;]*)|Configured netlists);", text, re.M)
+    if len(found) != 1:
+        raise CrossingError(f"{bench}: {len(found)} lines that say which netlists ran, expected one")
+    schematic = [cell.strip() for cell in found[0].split(",") if cell.strip()]
+    drawn = [cell for cell in DRAWN_CELLS if cell in schematic]
+    if drawn:
+        raise CrossingError(f"{bench}: {', '.join(drawn)} simulated from the schematic")
 
 
 def command(case, bench, out):
@@ -123,7 +141,7 @@ def table(out, limits):
         "",
         "   * - Case",
         "     - Bench",
-        "     - Figures (schematic)",
+        "     - Figures (comparator and sequencer extracted)",
         "     - Against the rows",
         "     - Command",
     ]
@@ -133,6 +151,7 @@ def table(out, limits):
             if not path.is_file():
                 raise CrossingError(f"{path}: no log")
             try:
+                check_source(path.read_text(), bench)
                 figures = read_figures(path.read_text(), bench, names)
             except CrossingError as error:
                 raise CrossingError(f"{path}: {error}") from None

@@ -1,7 +1,7 @@
 import pytest
 
 from jarasyncsar import crossings
-from jarasyncsar.crossings import CASES, FIGURES, CrossingError, read_figures, table
+from jarasyncsar.crossings import CASES, FIGURES, CrossingError, check_source, read_figures, table
 
 LIMITS = {
     "sampling.error_mv": ("sampling_error", None, 2.2),
@@ -10,7 +10,7 @@ LIMITS = {
 }
 
 
-def write_logs(folder, stress="1.9406"):
+def write_logs(folder, stress="1.9406", schematic="sar_sampler, sar_cdac"):
     for case in CASES:
         for bench, names in FIGURES.items():
             values = {name: "0.5" for name in names}
@@ -19,7 +19,8 @@ def write_logs(folder, stress="1.9406"):
             if bench == "sequencer":
                 values["bad_stores"] = "0"
             line = ", ".join(f"{name}={value}" for name, value in values.items())
-            text = f"{bench} {case.corner}: close1=1e-08..2e-08, {line}\nrow x, met on the schematic\n"
+            text = (f"{bench} {case.corner}: close1=1e-08..2e-08, {line}\nrow x, met on the schematic\n"
+                    f"Not a sign-off. Schematic of {schematic}; runs in build/x\n")
             (folder / f"{case.name}-{bench}.log").write_text(text)
 
 
@@ -64,6 +65,21 @@ def test_missing_log_or_figure_fails(tmp_path):
     (tmp_path / "slow_hot-noise.log").unlink()
     with pytest.raises(CrossingError):
         table(tmp_path, LIMITS)
+
+
+def test_schematic_core_fails(tmp_path):
+    write_logs(tmp_path, schematic="sar_sampler, sar_cdac, sar_comparator, sar_sequencer")
+    with pytest.raises(CrossingError):
+        table(tmp_path, LIMITS)
+
+
+def test_source_line_is_read():
+    check_source("x\nNot a sign-off. Schematic of sar_cdac; runs in build/x\n", "dac_weights")
+    check_source("Not a sign-off. Configured netlists; runs in build/x\n", "sequencer")
+    with pytest.raises(CrossingError):
+        check_source("Not a sign-off. Schematic of sar_sequencer; runs in build/x\n", "sequencer")
+    with pytest.raises(CrossingError):
+        check_source("sequencer tt: bad_stores=0\n", "sequencer")
 
 
 def test_rows_skip_sampled_and_stretch_rows(tmp_path):
