@@ -22,9 +22,8 @@ nominal matching, from the limits or from the project rows. A figure that no suc
 holds is printed for reference. Every figure below comes from the comparator and the
 sequencer as Magic extracts them from layout/core.tcl (capacitance only) and from the
 sampler and CDAC schematics; the table script refuses a log in which signoff names
-either drawn cell among the schematics it simulated. The run: ``make crossings`` on the
-commit that put the extracted core into every bench, 33.6 minutes on a machine shared
-with a sign-off run.
+either drawn cell among the schematics it simulated. The run: ``make crossings`` on commit
+9283387, 25.8 minutes on a machine shared with a sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +55,7 @@ with a sign-off run.
      - ``signoff sim signoff/sar_adc.toml noise --corner ss --at temp=-40 --samples 0 -j 2``
    * - slow_cold (ss, 1.71 V, -40 C)
      - sequencer
-     - bad_stores 0, loop_ns 41.23
+     - bad_stores 0, loop_ns 40.82
      - met (sequencer_order), no row
      - ``signoff sim signoff/sar_adc.toml sequencer --corner ss --at temp=-40 --samples 0 -j 2``
    * - slow_hot (ss, 1.71 V, 105 C)
@@ -81,7 +80,7 @@ with a sign-off run.
      - ``signoff sim signoff/sar_adc.toml noise --corner ss --at temp=105 --samples 0 -j 2``
    * - slow_hot (ss, 1.71 V, 105 C)
      - sequencer
-     - bad_stores 0, loop_ns 38.54
+     - bad_stores 0, loop_ns 38.25
      - met (sequencer_order), no row
      - ``signoff sim signoff/sar_adc.toml sequencer --corner ss --at temp=105 --samples 0 -j 2``
    * - fast_hot_low_supply (ff, 1.71 V, 105 C)
@@ -106,7 +105,7 @@ with a sign-off run.
      - ``signoff sim signoff/sar_adc.toml noise --corner ff --at temp=105 --at vdd=1.71 --samples 0 -j 2``
    * - fast_hot_low_supply (ff, 1.71 V, 105 C)
      - sequencer
-     - bad_stores 0, loop_ns 27.49
+     - bad_stores 0, loop_ns 27.26
      - met (sequencer_order), no row
      - ``signoff sim signoff/sar_adc.toml sequencer --corner ff --at temp=105 --at vdd=1.71 --samples 0 -j 2``
    * - fast_cold (ff, 1.89 V, -40 C)
@@ -131,7 +130,7 @@ with a sign-off run.
      - ``signoff sim signoff/sar_adc.toml noise --corner ff --at temp=-40 --samples 0 -j 2``
    * - fast_cold (ff, 1.89 V, -40 C)
      - sequencer
-     - bad_stores 0, loop_ns 23.3
+     - bad_stores 0, loop_ns 23.09
      - met (sequencer_order), no row
      - ``signoff sim signoff/sar_adc.toml sequencer --corner ff --at temp=-40 --samples 0 -j 2``
    * - slow_passives_low (ss, res and cap low, 1.71 V, -40 C)
@@ -156,7 +155,7 @@ with a sign-off run.
      - ``signoff sim bench/crossings.toml noise --corner ss_passives_low --samples 0 -j 2``
    * - slow_passives_low (ss, res and cap low, 1.71 V, -40 C)
      - sequencer
-     - bad_stores 0, loop_ns 41.23
+     - bad_stores 0, loop_ns 40.82
      - met (sequencer_order), no row
      - ``signoff sim bench/crossings.toml sequencer --corner ss_passives_low --samples 0 -j 2``
    * - fast_passives_high (ff, res and cap high, 1.89 V, 105 C)
@@ -181,7 +180,7 @@ with a sign-off run.
      - ``signoff sim bench/crossings.toml noise --corner ff_passives_high --samples 0 -j 2``
    * - fast_passives_high (ff, res and cap high, 1.89 V, 105 C)
      - sequencer
-     - bad_stores 0, loop_ns 23.81
+     - bad_stores 0, loop_ns 23.59
      - met (sequencer_order), no row
      - ``signoff sim bench/crossings.toml sequencer --corner ff_passives_high --samples 0 -j 2``
 

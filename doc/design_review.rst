@@ -187,7 +187,8 @@ extracted from their layouts unless marked otherwise.
      - A 32-conversion run took 4.8 CPU-minutes on the schematic against a 4 CPU-minute
        target.
      - moderate
-     - Measured again with the extracted core; still over the target, it stands in the
-       pending list with its figure and cause.
+     - Measured again with the extracted core: 24.9 CPU-minutes at tt. The control's
+       ``d_cosim`` makes ngspice take about 2.5 times as many timepoints (doc/notes.rst,
+       whole converter); the row stands in the pending list with its figure and cause.
      - ``signoff sim signoff/sar_adc.toml dc_levels --corner tt`` alone on the machine;
        row ``cpu_32_conversions`` of signoff/pending.

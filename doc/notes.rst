@@ -149,12 +149,14 @@ Layout and extraction
 - With the core extracted the whole converter drew 303.8 uW at tt against 300 (171 on
   the schematic). In the sequencer bench at tt the comparator's supply went from 38 to
   73 uW, since it drives ready, outp and outn through the sequencer's wiring, and the
-  sequencer's from 97 to 170 uW. ready alone carries 43 fF of drawn wire, most of it on
-  its metal2 track in each of the eight slices, where it runs beside token and setpb.
-  Moving the lanes of the nets that switch in every bit cycle (ck2, ck3, ready, outp,
-  outn) from metal3 to metal4 gave 300.3 uW; the row stays open.
-- The 25 MS/s run with the extracted core stopped at 151 ns with ngspice's 'time
-  reversal in Icarus Shim VPI': a timepoint that had already called the control's
+  sequencer's from 97 to 170 uW. ready alone carries 43 fF of drawn wire; its largest
+  couplings are to token and setpb, beside its metal2 tracks in the slices, to the
+  rails, and to the outp lane. Moving the lanes of the nets that switch in every bit
+  cycle (ck2, ck3, ready, outp, outn) from metal3 to metal4 gave 300.3 uW, and the row
+  stays open.
+- The 25 MS/s run with the extracted core stopped at 151 ns, and at 71 ns after the
+  sequencer's lanes moved to metal4, with ngspice's 'time reversal in Icarus Shim
+  VPI': a timepoint that had already called the control's
   ``d_cosim`` was rejected, and the next call came earlier. The 16 MS/s runs did not
   meet it. The stretch row rate_25msps has no figure until the bench avoids it.
 

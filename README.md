@@ -38,51 +38,68 @@ window is forced (the first one to 1, the rest to 0) and timeout is raised.
 
 ## Results
 
-Every figure below is from the transistor-level schematic (no layout is drawn yet) in
-the sign-off run that `.ci/run` made on commit 3ba59dc (`signoff run
-signoff/sar_adc.toml`, 8 cores). The same run on commit 904004d, which changed only size
-comments, gave the same figures. The verdict of that run is `SIGNOFF OPEN`: every built
-row is met, and the rows whose benches are not built stand in signoff/pending.
+The figures below come from the sign-off runs that `.ci/run` made on a clean clone of
+commit 9283387 (`signoff run signoff/sar_core.toml` and `signoff run
+signoff/sar_adc.toml`, 8 cores). In every bench the comparator and the sequencer are
+simulated as Magic extracts them from layout/core.tcl (capacitance only), and the
+sampler and the CDAC from their schematics; "extracted" below marks a figure of a run
+that contains an extracted cell, "schematic" one whose bench holds only the sampler or
+the CDAC. The verdicts: sar_core `SIGNOFF PASS`; sar_adc `SIGNOFF OPEN`, with every
+miss on the pending list (power, and the rows whose benches are not built).
 
 | Row | Limit | Figure (corner) | Source |
 |---|---|---|---|
-| function_typical, DC levels at tt | <= 1 LSB | 0.65 LSB | schematic |
-| dc_levels, 32 DC levels after an endpoint fit | <= 1 LSB | 0.65 (tt), 0.64 (ss), 0.00 (ff) LSB | schematic |
-| startup, bad conversions after a supply ramp | 0 | 0 at tt, ss, ff | schematic |
-| conversion_time, track falling to done | <= 45 ns | 29.2 ns (ss, -40 C), 28.9 ns (ss, 105 C) | schematic |
+| function_typical, DC levels at tt | <= 1 LSB | 0 LSB | extracted |
+| dc_levels, 32 DC levels after an endpoint fit | <= 1 LSB | 0 (tt), 0.65 (ss), 1 (ff) LSB | extracted |
+| startup, bad conversions after a supply ramp | 0 | 0 at tt, ss, ff | extracted |
+| conversion_time, track falling to done | <= 45 ns | 41.3 ns (ss, -40 C), 38.5 ns (ss, 105 C) | extracted |
 | dnl, from measured bit weights | <= 0.5 LSB | 0.020 (tt), 0.022 (ss), 0.020 (ff) LSB | schematic |
 | dnl_mismatch, 20 samples | <= 0.5 LSB | 0.069 LSB worst | schematic |
-| sampling_error, 15 ns track, full-scale steps | <= 2.2 mV | 0.49 (tt), 0.40 (ss), 0.61 (ff) mV | schematic |
-| noise, input-referred at 105 C | <= 1.5 mV rms | 0.78 (tt), 0.74 (ss), 0.87 (ff) mV, estimate from .noise | schematic |
-| power at tt, 16 MS/s, -1 dBFS sine | <= 300 uW | 171 uW (supply and references) | schematic |
+| sampling_error, 15 ns track, full-scale steps | <= 2.2 mV | 0.53 (tt), 0.44 (ss), 0.61 (ff) mV | schematic |
+| noise, input-referred at 105 C | <= 1.5 mV rms | 0.64 (tt), 0.63 (ss), 0.65 (ff) mV, estimate from .noise | extracted |
+| power at tt, 16 MS/s, -1 dBFS sine | <= 300 uW | **300.3 uW, not met** (291.7 supply, 8.6 references; pending) | extracted |
 | sndr (model) | >= 43.5 dB | not built | pending |
 | model_agreement | <= 1 LSB | not built | pending |
-| comparator_offset, sigma of 20 samples (stretch) | reported | 7.8 mV | schematic |
-| rate_25msps, DC levels at 25 MS/s (stretch) | <= 1 LSB | 0.65 LSB | schematic |
+| comparator_offset, sigma of 20 samples (stretch) | reported | 11.9 mV | extracted |
+| rate_25msps, DC levels at 25 MS/s (stretch) | <= 1 LSB | no figure: ngspice stopped the run (pending) | extracted |
 | sfdr (model, stretch) | >= 60 dB | not built | pending |
 | control_bench, control_reset, control_flow rows | | not built | pending |
-| sequencer_order (project row) | 0 | 0 at tt, ss, ff | schematic |
-| clkc_after_switch_off (project row) | 0 | 0 at ss, -40 C and 105 C | schematic |
-| reset_clears_rails (project row) | 0 | 0 at tt, ss, ff | schematic |
-| sampling_error_slow (project row) | <= 2.2 mV | 0.40 (ss, -40 C), 0.44 (ss, 105 C) mV | schematic |
+| sequencer_order (project row) | 0 | 0 at tt, ss, ff | extracted |
+| clkc_after_switch_off (project row) | 0 | 0 at ss, -40 C and 105 C | extracted |
+| reset_clears_rails (project row) | 0 | 0 at tt, ss, ff | extracted |
+| sampling_error_slow (project row) | <= 2.2 mV | 0.44 (ss, -40 C), 0.45 (ss, 105 C) mV | schematic |
+| sampler_stress (project row) | <= 1.95 V | 1.911 (tt), 1.918 (ss), 1.930 (ff) V | schematic |
+| comparator_systematic_offset (sar_core) | <= 1 mV | 0.36 (tt), 0.24 (ss), 0.48 (ff) mV, nominal matching | extracted |
+| sequencer_order (sar_core) | 0 | 0 at tt, ss, ff | extracted |
 
-Figures printed by the same run that no row holds:
+The planted faults are caught in the same runs: done_three_cycles_early by
+function_typical, bootstrap_charge_off by startup, and the layout fault
+latch_node_detour (one latch node's track drawn 1.5 um longer than its twin) by
+comparator_systematic_offset, at 2.4 to 4 mV.
+
+Figures printed by the same runs that no row holds:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| full scale from the bit weights (dac_weights) | 2.023 Vpp | 2.031 Vpp | 2.011 Vpp |
-| sequencer loop with the comparator, track falling to done | 21.5 ns | 29.0 ns | 17.3 ns |
-| sampler turn-off after track falls | 0.083 ns | 0.100 ns | 0.073 ns |
-| peak sampler device voltage (gate to source or drain) | 2.06 V | 1.96 V | 2.04 V |
-| time above 1.95 V over the five windows of the sampling bench | 0.51 ns | 0.14 ns | 1.10 ns |
+| full scale from the bit weights (dac_weights, schematic) | 2.010 Vpp | 2.021 Vpp | 1.995 Vpp |
+| sequencer loop with the comparator, track falling to done (extracted) | 29.6 ns | 40.8 ns | 23.6 ns |
+| sampler turn-off after track falls (schematic) | 0.130 ns | 0.165 ns | 0.111 ns |
+| time above 1.95 V over the five windows of the sampling bench (schematic) | 0 | 0 | 0 |
 
-The sampler's peak device voltage passes 1.95 V for tens of picoseconds at each turn-on,
-most of it at tt in the two bench cases where the old sample and the preset code come
-from opposite ends of the range. Its switch sees 2.8 to 2.9 V from gate to bulk while
-boosted, as a bootstrapped NMOS with its bulk on vss does. The comparator offset is
-about 1 LSB (sigma), so in the mismatch samples the +-1 mV and +-0.1 mV decisions of the
-comparator bench come out wrong in 1 or 2 of 4 cases. Offset shifts the whole transfer
-and is not trimmed.
+The comparator's regeneration at ss, -40 C, 1.71 V (bench regeneration, extracted core,
+`signoff sim signoff/sar_adc.toml regeneration --corner ss` on commit 9283387; it gates
+nothing and the sign-off run does not run it): decisions take 1.82, 2.20, 2.62 and
+3.03 ns at 1 mV, 100 uV, 10 uV and 1 uV of input, a time constant of 176 ps. With the
+loop at 41.3 ns there, only an input within about 1.4 pV of the trip point would stretch
+a conversion past 45 ns.
+
+The drawn core costs time and power against the schematic: the loop at ss, -40 C went
+from 29.2 to 41.3 ns and the power at tt from 171 to 300.3 uW, mostly in the wiring of
+ready, outp, outn and the sequencer's clocks, which switch in every bit cycle
+(doc/notes.rst, layout and extraction). The comparator's systematic offset of the layout
+is 0.24 to 0.48 mV, so the comparator bench's +-0.1 mV decisions come out wrong for one
+sign at nominal matching; its mismatch offset is about 1.5 LSB (sigma) and shifts the
+whole transfer, and is not trimmed. Corner crossings are in doc/crossings.rst.
 
 ## Layout of the core
 
@@ -108,48 +125,54 @@ still schematics there.
 ## Running it
 
 The project needs the sign-off command `signoff`, which is installed on this kind of
-machine, together with ngspice 45 (with d_cosim), Icarus Verilog 13 and the sky130A PDK
-under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; a run that
+machine, together with ngspice 45 (with d_cosim), Icarus Verilog 13, Magic, Netgen,
+KLayout and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; a run that
 ends in `SIGNOFF OPEN` has every miss on the pending list, signoff/pending.
 
 On a fresh machine:
 
 ```
-make run      # the whole converter at typical: 32 DC levels, printing its codes
-bash .ci/run  # the tests: installs what they use, builds, runs pytest and signoff run, prints signoff/pending
+make run      # draws the core, then the whole converter at typical: 32 DC levels, printing its codes
+bash .ci/run  # the tests: installs what they use, builds, runs pytest and both sign-off runs, prints signoff/pending
 ```
 
-`.ci/run` ends in `make check`. Other targets: `make tables` (gm/ID, switch resistance
-and gate-delay tables from ngspice sweeps, and the error budget), `make stimulus`
-(regenerates the bench stimulus files from python/jarasyncsar/levels.py), `make test`
-(pytest alone).
+`.ci/run` ends in `make check`. Other targets: `make layout` (draws the comparator and
+the sequencer into build/layout), `make pictures` (the two PNGs in doc/), `make
+crossings` (doc/crossings.rst), `make tables` (gm/ID, switch resistance and gate-delay
+tables from ngspice sweeps, and the error budget), `make stimulus` (regenerates the
+bench stimulus files from python/jarasyncsar/levels.py), `make test` (pytest alone).
 
-Times measured in that CI run on 8 cores: the whole of `.ci/run` took 14.6 minutes
-(64.5 CPU-minutes), of which the spec check took 10.5 minutes and the two planted faults
-3.7. A 32-conversion whole-converter run (dc_levels) took 7.1 to 8.2 minutes of one core
-with the machine full, and 4.8 CPU-minutes alone (`signoff sim signoff/sar_adc.toml
-dc_levels --corner tt`), which is above the 4 CPU-minute target and stands in the pending
-list. A block deck takes 10 to 30 CPU-seconds.
+Times measured in that CI run on the 8-core machine, which two other simulations
+shared for its first 25 minutes: the whole of `.ci/run` took 35.9 minutes
+(158.6 CPU-minutes), of which sar_core took under 2 minutes, the sar_adc spec check
+24.7 minutes and its two planted faults 9.2. `make check` gives signoff two workers a
+core, so that the 25 MS/s run, which signoff starts after the sampled block runs, does
+not begin only when the first 25-minute runs end; with one worker a core the sar_adc run
+of the commit before took 58 minutes. A 32-conversion whole-converter run (dc_levels) takes 24.9 CPU-minutes
+at tt with the extracted core (`signoff sim signoff/sar_adc.toml dc_levels --corner
+tt`), against a 4 CPU-minute target: the control's d_cosim makes ngspice take about 2.5
+times as many timepoints, and the row stands in the pending list. `make run` therefore
+takes about 25 minutes. A block deck takes 10 seconds to 2 minutes of one core.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | the four leaf cells and the top netlist |
+| layout/ | core.tcl, the Magic script that draws the comparator and the sequencer, and snapshot.py for the pictures |
 | bench/ | ngspice decks, one per figure, the shared conditions and the control's bench wrapper |
 | rtl/ | sar_ctrl.sv |
 | python/jarasyncsar/ | sizing tables, error budget, stimulus generator and the post scripts that turn records into figures |
 | python/tests/ | pytest tests of the measurement code |
-| signoff/ | sar_adc.toml, the locked limits and the pending list |
+| signoff/ | sar_adc.toml, sar_core.toml, the locked limits and the pending list |
 | tests/faults/ | planted faults, applied by signoff to a copy |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, corner crossings and the two layout pictures |
 
 ## Not built yet
 
 The real-number model (rtl/sar_adc_model), its parameter decks and the rows that it
-carries (sndr, sfdr, model_agreement), the control's own bench, reset test and OpenROAD
-flow, and the layout of the comparator and sequencer. They stand in signoff/pending.
-Two rules are set for them now:
+carries (sndr, sfdr, model_agreement), and the control's own bench, reset test and
+OpenROAD flow. They stand in signoff/pending. Two rules are set for them now:
 
 - The model takes, besides the bit weights, offset and noise, the sampler's
   signal-dependent lag, measured in a block deck with the transistor sampler and live
