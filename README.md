@@ -99,7 +99,13 @@ ready, outp, outn and the sequencer's clocks, which switch in every bit cycle
 (doc/notes.rst, layout and extraction). The comparator's systematic offset of the layout
 is 0.24 to 0.48 mV, so the comparator bench's +-0.1 mV decisions come out wrong for one
 sign at nominal matching; its mismatch offset is about 1.5 LSB (sigma) and shifts the
-whole transfer, and is not trimmed. Corner crossings are in doc/crossings.rst.
+whole transfer, and is not trimmed. dc_levels meets its limit at ff with no margin: the
+levels of the outer parts come out one code outward (7 levels at the low end, 8 for 9
+up to 53 for 54 and 63 for 64, and 10 at the high end, 174 for 173 up to 247 for 246),
+since full scale at ff is short of 2 Vpp (1.995 V from the CDAC's bit weights, the
+review's R11). The schematic gave 0 LSB there; the comparator's drawn input wiring adds
+to the top-plate parasitic, which shrinks full scale further, but that share was not
+measured apart. Corner crossings are in doc/crossings.rst.
 
 ## Layout of the core
 
