@@ -46,7 +46,7 @@ let tstop = 10n
 * Normal conversion time of the loop at ss, -40 C, 1.71 V, from the conversion bench
 * with the comparator and sequencer extracted (signoff sim ... conversion --corner ss --at temp=-40).
 * The window below holds for that corner only.
-let t0_conversion = 41.3n
+let t0_conversion = 40.3n
 let limit = 45n
 
 * TRIP POINT

@@ -152,8 +152,10 @@ Layout and extraction
   sequencer's from 97 to 170 uW. ready alone carries 43 fF of drawn wire; its largest
   couplings are to token and setpb, beside its metal2 tracks in the slices, to the
   rails, and to the outp lane. Moving the lanes of the nets that switch in every bit
-  cycle (ck2, ck3, ready, outp, outn) from metal3 to metal4 gave 300.3 uW, and the row
-  stays open.
+  cycle (ck2, ck3, ready, outp, outn) from metal3 to metal4 gave 300.3 uW. Placing the
+  two set NAND3s of each slice side by side, ahead of their latches, cut ready's track
+  in each slice from 9 to 4 um and its drawn wire from 43 to 32 fF: 295.9 uW, and the
+  loop at ss, -40 C fell from 41.3 to 40.3 ns.
 - The 25 MS/s run with the extracted core stopped at 151 ns, and at 71 ns after the
   sequencer's lanes moved to metal4, with ngspice's 'time reversal in Icarus Shim
   VPI': a timepoint that had already called the control's

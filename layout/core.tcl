@@ -617,7 +617,7 @@ set x_ready 12.3
 set x_outp 13.6
 set x_vdd 16.2
 set x_trackb 18.8
-set x_outn 22.7
+set x_outn 17.5
 set x_res 28.55
 
 # CLKC GENERATOR
@@ -699,7 +699,10 @@ foreach x [list $x_ready $x_outp $x_outn] {
 }
 
 # BIT SLICE
-# The first slice's qin and qbin are tied to vdd and vss in the top cell.
+# The first slice's qin and qbin are tied to vdd and vss in the top cell. The two set
+# NAND3s stand side by side ahead of their latches, so that ready, which switches in
+# every bit cycle, needs only 4 um of track in each slice (9 um with each NAND3 beside
+# its own latch, and 43 fF of drawn wire in all against 32 fF now).
 seq_cell_new sar_seq_slice
 set slice_rows {vss 0 ntop 1.9 t0 2.45 tracks 7 pitch 0.42 pbot 5.57 vdd 7.72}
 set slice_height 8.82
@@ -716,13 +719,13 @@ set slice_columns {
     {{ready 0.42 0.15 vdd setpb} {ready 0.64 0.15 vss setpm2}}
     {{outp 0.42 0.15 setpb vdd} {outp 0.64 0.15 setpm2 setpm1}}
     {{token 0.42 0.15 vdd setpb} {token 0.64 0.15 setpm1 setpb}}
+    {{ready 0.42 0.15 vdd setnb} {ready 0.64 0.15 vss setnm2}}
+    {{outn 0.42 0.15 setnb vdd} {outn 0.64 0.15 setnm2 setnm1}}
+    {{token 0.42 0.15 vdd setnb} {token 0.64 0.15 setnm1 setnb}}
     {{holdp 1.2 0.15 vdd dp} {holdp 1 0.15 vss latpm}}
     {{setpb 1.2 0.15 dp vdd} {setpb 1 0.15 latpm dp}}
     {{trackb 1.2 0.15 vdd holdp} {trackb 1 0.15 vss holdpm}}
     {{dp 1.2 0.15 holdp vdd} {dp 1 0.15 holdpm holdp}}
-    {{ready 0.42 0.15 vdd setnb} {ready 0.64 0.15 vss setnm2}}
-    {{outn 0.42 0.15 setnb vdd} {outn 0.64 0.15 setnm2 setnm1}}
-    {{token 0.42 0.15 vdd setnb} {token 0.64 0.15 setnm1 setnb}}
     {{holdn 1.2 0.15 vdd dn} {holdn 1 0.15 vss latnm}}
     {{setnb 1.2 0.15 dn vdd} {setnb 1 0.15 latnm dn}}
     {{trackb 1.2 0.15 vdd holdn} {trackb 1 0.15 vss holdnm}}
@@ -734,18 +737,18 @@ set slice_columns {
     {{dn 0.42 0.15 resnp vdd} {dn 1 0.15 resn resnm}}
 }
 set slice_lanes {
-    0 n1 1 n1 2 n2 3 n2 4 qb 5 qb 6 q 7 token 8 token 9 setpb 11 setpb 12 dp 13 dp
-    14 holdp 15 holdp 16 setnb 18 setnb 19 dn 20 dn 21 holdn 22 holdn 23 res 24 res
+    0 n1 1 n1 2 n2 3 n2 4 qb 5 qb 6 q 7 token 8 token 9 setpb 11 setpb 12 setnb 14 setnb
+    15 dp 16 dp 17 holdp 18 holdp 19 dn 20 dn 21 holdn 22 holdn 23 res 24 res
     25 {resn resnm} 26 resn 27 resnm
 }
 set slice_tracks {
     n1 0 ck3 0 qbin 0 token 0 resnm 0
     qin 1 ready 1 setnb 1 res 1
-    track 2 qb 2 setpb 2 trackb 2 resn 2
+    track 2 qb 2 trackb 2 resn 2
     n2 3 q 3 outp 3 holdp 3
     ck2 4 dp 4
     outn 5 holdn 5
-    dn 6
+    setpb 6 dn 6
 }
 set slice_points [list ck2 $x_ck2 1 track $x_track 1 ck3 $x_ck3 1 ready $x_ready 1 \
     outp $x_outp 1 trackb $x_trackb 1 outn $x_outn 1 \
@@ -815,7 +818,7 @@ foreach {name x layer half} [list track $x_track m3 0.15 ready $x_ready m4 0.17 
 seq_pin clkc $index m2 [expr {$gen_lane(14) - 0.16}] [expr {$gen_base + $gen_y(0) - 0.13}] \
     [expr {$gen_lane(14) + 0.16}] [expr {$gen_base + $gen_y(0) + 0.13}]
 incr index
-foreach rail {dp dn} lane {13 20} track {4 6} {
+foreach rail {dp dn} lane {15 20} track {4 6} {
     foreach k {7 6 5 4 3 2 1 0} {
         set y [expr {(7 - $k) * $slice_height + $slice_y($track)}]
         seq_pin $rail$k $index m2 [expr {$slice_lane($lane) - 0.16}] [expr {$y - 0.13}] \
