@@ -23,7 +23,7 @@ holds is printed for reference. Every figure below comes from the comparator and
 sequencer as Magic extracts them from layout/core.tcl (capacitance only) and from the
 sampler and CDAC schematics; the table script refuses a log in which signoff names
 either drawn cell among the schematics it simulated. The run: ``make crossings`` on commit
-9283387, 25.8 minutes on a machine shared with a sign-off run.
+a6a51de, 32.8 minutes on a machine shared with a sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ either drawn cell among the schematics it simulated. The run: ``make crossings``
      - ``signoff sim signoff/sar_adc.toml noise --corner ss --at temp=-40 --samples 0 -j 2``
    * - slow_cold (ss, 1.71 V, -40 C)
      - sequencer
-     - bad_stores 0, loop_ns 40.82
+     - bad_stores 0, loop_ns 39.71
      - met (sequencer_order), no row
      - ``signoff sim signoff/sar_adc.toml sequencer --corner ss --at temp=-40 --samples 0 -j 2``
    * - slow_hot (ss, 1.71 V, 105 C)
@@ -80,7 +80,7 @@ either drawn cell among the schematics it simulated. The run: ``make crossings``
      - ``signoff sim signoff/sar_adc.toml noise --corner ss --at temp=105 --samples 0 -j 2``
    * - slow_hot (ss, 1.71 V, 105 C)
      - sequencer
-     - bad_stores 0, loop_ns 38.25
+     - bad_stores 0, loop_ns 37.31
      - met (sequencer_order), no row
      - ``signoff sim signoff/sar_adc.toml sequencer --corner ss --at temp=105 --samples 0 -j 2``
    * - fast_hot_low_supply (ff, 1.71 V, 105 C)
@@ -105,7 +105,7 @@ either drawn cell among the schematics it simulated. The run: ``make crossings``
      - ``signoff sim signoff/sar_adc.toml noise --corner ff --at temp=105 --at vdd=1.71 --samples 0 -j 2``
    * - fast_hot_low_supply (ff, 1.71 V, 105 C)
      - sequencer
-     - bad_stores 0, loop_ns 27.26
+     - bad_stores 0, loop_ns 26.53
      - met (sequencer_order), no row
      - ``signoff sim signoff/sar_adc.toml sequencer --corner ff --at temp=105 --at vdd=1.71 --samples 0 -j 2``
    * - fast_cold (ff, 1.89 V, -40 C)
@@ -130,7 +130,7 @@ either drawn cell among the schematics it simulated. The run: ``make crossings``
      - ``signoff sim signoff/sar_adc.toml noise --corner ff --at temp=-40 --samples 0 -j 2``
    * - fast_cold (ff, 1.89 V, -40 C)
      - sequencer
-     - bad_stores 0, loop_ns 23.09
+     - bad_stores 0, loop_ns 22.47
      - met (sequencer_order), no row
      - ``signoff sim signoff/sar_adc.toml sequencer --corner ff --at temp=-40 --samples 0 -j 2``
    * - slow_passives_low (ss, res and cap low, 1.71 V, -40 C)
@@ -155,7 +155,7 @@ either drawn cell among the schematics it simulated. The run: ``make crossings``
      - ``signoff sim bench/crossings.toml noise --corner ss_passives_low --samples 0 -j 2``
    * - slow_passives_low (ss, res and cap low, 1.71 V, -40 C)
      - sequencer
-     - bad_stores 0, loop_ns 40.82
+     - bad_stores 0, loop_ns 39.71
      - met (sequencer_order), no row
      - ``signoff sim bench/crossings.toml sequencer --corner ss_passives_low --samples 0 -j 2``
    * - fast_passives_high (ff, res and cap high, 1.89 V, 105 C)
@@ -180,7 +180,7 @@ either drawn cell among the schematics it simulated. The run: ``make crossings``
      - ``signoff sim bench/crossings.toml noise --corner ff_passives_high --samples 0 -j 2``
    * - fast_passives_high (ff, res and cap high, 1.89 V, 105 C)
      - sequencer
-     - bad_stores 0, loop_ns 23.59
+     - bad_stores 0, loop_ns 23.02
      - met (sequencer_order), no row
      - ``signoff sim bench/crossings.toml sequencer --corner ff_passives_high --samples 0 -j 2``
 

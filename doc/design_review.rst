@@ -187,8 +187,9 @@ extracted from their layouts unless marked otherwise.
      - A 32-conversion run took 4.8 CPU-minutes on the schematic against a 4 CPU-minute
        target.
      - moderate
-     - Measured again with the extracted core: 24.9 CPU-minutes at tt. The control's
+     - Measured again with the extracted core: 15.8 to 24.9 CPU-minutes at tt, as the
+       machine is more or less loaded. The control's
        ``d_cosim`` makes ngspice take about 2.5 times as many timepoints (doc/notes.rst,
        whole converter); the row stands in the pending list with its figure and cause.
-     - ``signoff sim signoff/sar_adc.toml dc_levels --corner tt`` alone on the machine;
-       row ``cpu_32_conversions`` of signoff/pending.
+     - ``make run`` on a clean clone and ``signoff sim signoff/sar_adc.toml dc_levels
+       --corner tt``; row ``cpu_32_conversions`` of signoff/pending.

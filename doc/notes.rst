@@ -106,7 +106,8 @@ Whole converter
   ``d_cosim`` and its bridges. Loading the devices takes about 80 % of the transient
   time, so the time grows with the timepoints. Every
   whole-converter bench runs the control through ``d_cosim``, so each conversion costs
-  about 45 CPU-seconds at tt with the extracted core. In the same deck on this machine
+  30 to 45 CPU-seconds at tt with the extracted core, as the machine is more or less
+  loaded. In the same deck on this machine
   the netlists of the first landing took 43 CPU-seconds a conversion, so the
   4.8 CPU-minutes measured for them before do not reproduce here.
 
@@ -156,10 +157,10 @@ Layout and extraction
   two set NAND3s of each slice side by side, ahead of their latches, cut ready's track
   in each slice from 9 to 4 um and its drawn wire from 43 to 32 fF: 295.9 uW, and the
   loop at ss, -40 C fell from 41.3 to 40.3 ns.
-- The 25 MS/s run with the extracted core stopped at 151 ns, and at 71 ns after the
-  sequencer's lanes moved to metal4, with ngspice's 'time reversal in Icarus Shim
-  VPI': a timepoint that had already called the control's
-  ``d_cosim`` was rejected, and the next call came earlier. The 16 MS/s runs did not
+- The 25 MS/s run with the extracted core stopped at 151 ns, at 71 ns after the
+  sequencer's lanes moved to metal4 and at 151 ns again after the slice reorder, with
+  ngspice's 'time reversal in Icarus Shim VPI': a timepoint that had already called
+  the control's ``d_cosim`` was rejected, and the next call came earlier. The 16 MS/s runs did not
   meet it. The stretch row rate_25msps has no figure until the bench avoids it.
 
 Regeneration bench

@@ -39,25 +39,25 @@ window is forced (the first one to 1, the rest to 0) and timeout is raised.
 ## Results
 
 The figures below come from the sign-off runs that `.ci/run` made on a clean clone of
-commit 9283387 (`signoff run signoff/sar_core.toml` and `signoff run
+commit a6a51de (`signoff run signoff/sar_core.toml` and `signoff run
 signoff/sar_adc.toml`, 8 cores). In every bench the comparator and the sequencer are
 simulated as Magic extracts them from layout/core.tcl (capacitance only), and the
 sampler and the CDAC from their schematics; "extracted" below marks a figure of a run
 that contains an extracted cell, "schematic" one whose bench holds only the sampler or
 the CDAC. The verdicts: sar_core `SIGNOFF PASS`; sar_adc `SIGNOFF OPEN`, with every
-miss on the pending list (power, and the rows whose benches are not built).
+miss on the pending list (the rows whose benches are not built).
 
 | Row | Limit | Figure (corner) | Source |
 |---|---|---|---|
 | function_typical, DC levels at tt | <= 1 LSB | 0 LSB | extracted |
 | dc_levels, 32 DC levels after an endpoint fit | <= 1 LSB | 0 (tt), 0.65 (ss), 1 (ff) LSB | extracted |
 | startup, bad conversions after a supply ramp | 0 | 0 at tt, ss, ff | extracted |
-| conversion_time, track falling to done | <= 45 ns | 41.3 ns (ss, -40 C), 38.5 ns (ss, 105 C) | extracted |
+| conversion_time, track falling to done | <= 45 ns | 40.3 ns (ss, -40 C), 37.7 ns (ss, 105 C) | extracted |
 | dnl, from measured bit weights | <= 0.5 LSB | 0.020 (tt), 0.022 (ss), 0.020 (ff) LSB | schematic |
 | dnl_mismatch, 20 samples | <= 0.5 LSB | 0.069 LSB worst | schematic |
 | sampling_error, 15 ns track, full-scale steps | <= 2.2 mV | 0.53 (tt), 0.44 (ss), 0.61 (ff) mV | schematic |
 | noise, input-referred at 105 C | <= 1.5 mV rms | 0.64 (tt), 0.63 (ss), 0.65 (ff) mV, estimate from .noise | extracted |
-| power at tt, 16 MS/s, -1 dBFS sine | <= 300 uW | **300.3 uW, not met** (291.7 supply, 8.6 references; pending) | extracted |
+| power at tt, 16 MS/s, -1 dBFS sine | <= 300 uW | 295.9 uW (287.3 supply, 8.6 references) | extracted |
 | sndr (model) | >= 43.5 dB | not built | pending |
 | model_agreement | <= 1 LSB | not built | pending |
 | comparator_offset, sigma of 20 samples (stretch) | reported | 11.9 mV | extracted |
@@ -82,19 +82,19 @@ Figures printed by the same runs that no row holds:
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | full scale from the bit weights (dac_weights, schematic) | 2.010 Vpp | 2.021 Vpp | 1.995 Vpp |
-| sequencer loop with the comparator, track falling to done (extracted) | 29.6 ns | 40.8 ns | 23.6 ns |
+| sequencer loop with the comparator, track falling to done (extracted) | 28.8 ns | 39.7 ns | 23.0 ns |
 | sampler turn-off after track falls (schematic) | 0.130 ns | 0.165 ns | 0.111 ns |
 | time above 1.95 V over the five windows of the sampling bench (schematic) | 0 | 0 | 0 |
 
 The comparator's regeneration at ss, -40 C, 1.71 V (bench regeneration, extracted core,
-`signoff sim signoff/sar_adc.toml regeneration --corner ss` on commit 9283387; it gates
-nothing and the sign-off run does not run it): decisions take 1.82, 2.20, 2.62 and
-3.03 ns at 1 mV, 100 uV, 10 uV and 1 uV of input, a time constant of 176 ps. With the
-loop at 41.3 ns there, only an input within about 1.4 pV of the trip point would stretch
+`signoff sim signoff/sar_adc.toml regeneration --corner ss` on commit a6a51de; it gates
+nothing and the sign-off run does not run it): decisions take 1.74, 2.13, 2.54 and
+2.95 ns at 1 mV, 100 uV, 10 uV and 1 uV of input, a time constant of 176 ps. With the
+loop at 40.3 ns there, only an input within about 5 fV of the trip point would stretch
 a conversion past 45 ns.
 
 The drawn core costs time and power against the schematic: the loop at ss, -40 C went
-from 29.2 to 41.3 ns and the power at tt from 171 to 300.3 uW, mostly in the wiring of
+from 29.2 to 40.3 ns and the power at tt from 171 to 295.9 uW, mostly in the wiring of
 ready, outp, outn and the sequencer's clocks, which switch in every bit cycle
 (doc/notes.rst, layout and extraction). The comparator's systematic offset of the layout
 is 0.24 to 0.48 mV, so the comparator bench's +-0.1 mV decisions come out wrong for one
@@ -149,16 +149,18 @@ tables from ngspice sweeps, and the error budget), `make stimulus` (regenerates 
 bench stimulus files from python/jarasyncsar/levels.py), `make test` (pytest alone).
 
 Times measured in that CI run on the 8-core machine, which two other simulations
-shared for its first 25 minutes: the whole of `.ci/run` took 35.9 minutes
-(158.6 CPU-minutes), of which sar_core took under 2 minutes, the sar_adc spec check
-24.7 minutes and its two planted faults 9.2. `make check` gives signoff two workers a
-core, so that the 25 MS/s run, which signoff starts after the sampled block runs, does
-not begin only when the first 25-minute runs end; with one worker a core the sar_adc run
-of the commit before took 58 minutes. A 32-conversion whole-converter run (dc_levels) takes 24.9 CPU-minutes
-at tt with the extracted core (`signoff sim signoff/sar_adc.toml dc_levels --corner
-tt`), against a 4 CPU-minute target: the control's d_cosim makes ngspice take about 2.5
-times as many timepoints, and the row stands in the pending list. `make run` therefore
-takes about 25 minutes. A block deck takes 10 seconds to 2 minutes of one core.
+shared for its first 33 minutes: the whole of `.ci/run` took 46.1 minutes
+(190 CPU-minutes), of which sar_core took under 2 minutes, the sar_adc spec check
+32.2 minutes and its two planted faults 11.8. The same run on commit 9283387 took
+35.9 minutes under a similar load. `make check` gives signoff two workers a core, so
+that the 25 MS/s run, which signoff starts after the sampled block runs, does not begin
+only when the first 25-minute runs end; with one worker a core the sar_adc run of an
+earlier commit took 58 minutes. A 32-conversion whole-converter run (dc_levels at tt, extracted core)
+takes 15.8 CPU-minutes with a few other simulations on the machine (`make run` on a
+clean clone of commit 4ea6166, 19.4 minutes in all) and 24.9 with six others (`signoff
+sim signoff/sar_adc.toml dc_levels --corner tt`), against a 4 CPU-minute target: the
+control's d_cosim makes ngspice take about 2.5 times as many timepoints, and the row
+stands in the pending list. A block deck takes 10 seconds to 2 minutes of one core.
 
 ## Layout of the repository
 
