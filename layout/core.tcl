@@ -5,6 +5,17 @@
 
 drc off
 
+# SHARED PRIMITIVES
+# Coordinates in um, rounded to the 5 nm grid.
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc paint_um {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
 # ======================================================================
 # SAR_COMPARATOR
 # StrongARM latch, skewed output buffers and the static XOR that makes ready.
@@ -21,15 +32,6 @@ box values 0 0 0 0
 # channel on the other, where each net has a metal2 track. Metal3 jumpers join a
 # net's tracks across channels. Stubs of two rows that meet at one x must reach
 # tracks of the same net or stay apart in height.
-
-proc cmp_um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc cmp_paint {layer x0 y0 x1 y1} {
-    box values [cmp_um $x0] [cmp_um $y0] [cmp_um $x1] [cmp_um $y1]
-    paint $layer
-}
 
 proc cmp_reach {channel net x} {
     global cmp_reach
@@ -48,15 +50,15 @@ proc cmp_side {channel net x} {
 
 proc cmp_via {layer x y} {
     set half [expr {$layer eq "via1" ? 0.13 : 0.14}]
-    cmp_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint_um $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc cmp_stub {channel net x y0 halfwidth} {
     global cmp_track
     set net [cmp_side $channel $net $x]
     set y [dict get $cmp_track($channel) $net]
-    cmp_paint metal1 [expr {$x - $halfwidth}] [expr {min($y0, $y)}] [expr {$x + $halfwidth}] [expr {max($y0, $y)}]
-    cmp_paint metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    paint_um metal1 [expr {$x - $halfwidth}] [expr {min($y0, $y)}] [expr {$x + $halfwidth}] [expr {max($y0, $y)}]
+    paint_um metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     cmp_via via1 $x $y
     cmp_reach $channel $net $x
 }
@@ -90,7 +92,7 @@ proc cmp_device {name kind w l x row gate left right} {
         set gatey [expr {$edge - $w - $reach}]
     }
     box values 0 0 0 0
-    getcell $cmp_cells($key) {*}$orient child 0 0 parent [cmp_um $x] [cmp_um $y]
+    getcell $cmp_cells($key) {*}$orient child 0 0 parent [um $x] [um $y]
     identify $name
 
     set offset [expr {$l / 2.0 + 0.145}]
@@ -118,13 +120,13 @@ proc cmp_inverter {name x sign reach gate out wn ln wp lp} {
     cmp_device ${name}n n $wn $ln $x $name $gate {*}$rails
 
     set line [expr {$x + $sign * $reach}]
-    cmp_paint metal1 [expr {$line - 0.115}] [expr {$edgep + 0.1}] [expr {$line + 0.115}] [expr {$edgen - 0.1}]
+    paint_um metal1 [expr {$line - 0.115}] [expr {$edgep + 0.1}] [expr {$line + 0.115}] [expr {$edgen - 0.1}]
     foreach l [list $lp $ln] y0 [list $edgep [expr {$edgen - $wn}]] w [list $wp $wn] {
         set column [expr {$x + $sign * ($l / 2.0 + 0.145)}]
-        cmp_paint metal1 [expr {min($column, $line) - 0.115}] $y0 [expr {max($column, $line) + 0.115}] [expr {$y0 + $w}]
+        paint_um metal1 [expr {min($column, $line) - 0.115}] $y0 [expr {max($column, $line) + 0.115}] [expr {$y0 + $w}]
     }
     set y [dict get $cmp_track(c5) $out]
-    cmp_paint metal1 [expr {$line - 0.13}] [expr {$y - 0.16}] [expr {$line + 0.13}] [expr {$y + 0.16}]
+    paint_um metal1 [expr {$line - 0.13}] [expr {$y - 0.16}] [expr {$line + 0.13}] [expr {$y + 0.16}]
     cmp_via via1 $line $y
     cmp_reach c5 $out $line
 }
@@ -139,7 +141,7 @@ proc cmp_jumper {net x channels} {
         cmp_via via2 $x $y
         cmp_reach $channel $sided $x
     }
-    cmp_paint metal3 [expr {$x - 0.18}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+    paint_um metal3 [expr {$x - 0.18}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
         [expr {$x + 0.18}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
@@ -149,13 +151,13 @@ proc cmp_tracks {} {
         lassign [split $key ,] channel net
         set y [dict get $cmp_track($channel) $net]
         set xs $cmp_reach($key)
-        cmp_paint metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.16}] \
+        paint_um metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.16}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.16}]
     }
 }
 
 proc cmp_tap {diff contact x0 y0 x1 y1} {
-    cmp_paint $diff $x0 $y0 $x1 $y1
+    paint_um $diff $x0 $y0 $x1 $y1
     if {$x1 - $x0 > $y1 - $y0} {
         set cx0 [expr {$x0 + 0.2}]; set cx1 [expr {$x1 - 0.2}]
         set cy0 [expr {($y0 + $y1) / 2 - 0.085}]; set cy1 [expr {($y0 + $y1) / 2 + 0.085}]
@@ -163,18 +165,18 @@ proc cmp_tap {diff contact x0 y0 x1 y1} {
         set cx0 [expr {($x0 + $x1) / 2 - 0.085}]; set cx1 [expr {($x0 + $x1) / 2 + 0.085}]
         set cy0 [expr {$y0 + 0.2}]; set cy1 [expr {$y1 - 0.2}]
     }
-    cmp_paint $contact $cx0 $cy0 $cx1 $cy1
+    paint_um $contact $cx0 $cy0 $cx1 $cy1
     if {$x1 - $x0 > $y1 - $y0} {
-        cmp_paint locali [expr {$cx0 - 0.08}] $cy0 [expr {$cx1 + 0.08}] $cy1
+        paint_um locali [expr {$cx0 - 0.08}] $cy0 [expr {$cx1 + 0.08}] $cy1
     } else {
-        cmp_paint locali $cx0 [expr {$cy0 - 0.08}] $cx1 [expr {$cy1 + 0.08}]
+        paint_um locali $cx0 [expr {$cy0 - 0.08}] $cx1 [expr {$cy1 + 0.08}]
     }
-    cmp_paint viali $cx0 $cy0 $cx1 $cy1
-    cmp_paint metal1 $x0 $y0 $x1 $y1
+    paint_um viali $cx0 $cy0 $cx1 $cy1
+    paint_um metal1 $x0 $y0 $x1 $y1
 }
 
 proc cmp_port {name layer index x0 y0 x1 y1} {
-    box values [cmp_um $x0] [cmp_um $y0] [cmp_um $x1] [cmp_um $y1]
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
     port make $index
 }
@@ -220,15 +222,15 @@ foreach net {inp inn} {
 
 # The drain tracks change height at the centre line, so that dip on the left is
 # the mirror image of din on the right. dip crosses on metal1, din on metal3.
-cmp_paint metal1 -0.23 4.99 0.03 5.81
+paint_um metal1 -0.23 4.99 0.03 5.81
 cmp_via via1 -0.1 5.15
 cmp_via via1 -0.1 5.65
 cmp_reach c2 dip< -0.1
 cmp_reach c2 dip> -0.1
 cmp_via via2 -0.75 5.65
 cmp_via via2 0.6 5.15
-cmp_paint metal3 -0.93 4.97 -0.57 5.83
-cmp_paint metal3 -0.93 4.97 0.78 5.33
+paint_um metal3 -0.93 4.97 -0.57 5.83
+paint_um metal3 -0.93 4.97 0.78 5.33
 cmp_reach c2 din< -0.75
 cmp_reach c2 din> 0.6
 
@@ -286,17 +288,17 @@ foreach x {-6.4 6.4} {
 }
 # The vdd stubs of the precharge and skew PMOS land too close to stand apart.
 foreach sign {-1 1} {
-    cmp_paint metal1 [expr {$sign * 1.84}] 15.34 [expr {$sign * 2.435}] 15.66
+    paint_um metal1 [expr {$sign * 1.84}] 15.34 [expr {$sign * 2.435}] 15.66
 }
 cmp_tracks
 
 cmp_tap psubdiff psubdiffcont -7.4 0 7.4 0.5
 cmp_tap psubdiff psubdiffcont -7.4 26.3 7.4 26.8
-cmp_paint metal1 -7.4 0 -7.0 26.8
-cmp_paint metal1 7.0 0 7.4 26.8
+paint_um metal1 -7.4 0 -7.0 26.8
+paint_um metal1 7.0 0 7.4 26.8
 cmp_tap nsubdiff nsubdiffcont -6.55 12.8 -6.25 19.75
 cmp_tap nsubdiff nsubdiffcont 6.25 12.8 6.55 19.75
-cmp_paint nwell -6.8 12.0 6.8 20.35
+paint_um nwell -6.8 12.0 6.8 20.35
 
 # PORTS AND PROBES
 cmp_port inp metal2 1 -4.0 1.84 -3.6 2.16
@@ -309,7 +311,7 @@ cmp_port vdd metal1 7 -6.55 16.5 -6.25 17.5
 cmp_port vss metal1 8 -7.4 10.0 -7.0 11.0
 foreach {net x0 y0 x1 y1} {latchp -0.4 10.29 -0.2 10.61 latchn 0.2 11.39 0.4 11.71
                            dip -3.0 4.99 -2.8 5.31 din 2.8 4.99 3.0 5.31} {
-    box values [cmp_um $x0] [cmp_um $y0] [cmp_um $x1] [cmp_um $y1]
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
     label $net c metal2
 }
 select clear
@@ -323,34 +325,29 @@ gds write sar_comparator.gds
 snap internal
 
 # PRIMITIVES
-proc seq_box {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
 proc seq_via1 {x y} {
-    seq_box m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    seq_box m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    seq_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_um m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    paint_um m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    paint_um via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc seq_via2 {x y} {
-    seq_box m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    seq_box m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    seq_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_um m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    paint_um m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    paint_um via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # The metal3 pad is taller than the via for its minimum area (0.24 um2), and wider
 # for the 0.09 um enclosure that via3.5 asks on two adjacent edges.
 proc seq_via3 {x y} {
-    seq_box m3 [expr {$x - 0.19}] [expr {$y - 0.32}] [expr {$x + 0.19}] [expr {$y + 0.32}]
-    seq_box m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    seq_box via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_um m3 [expr {$x - 0.19}] [expr {$y - 0.32}] [expr {$x + 0.19}] [expr {$y + 0.32}]
+    paint_um m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    paint_um via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # metal3 lane from y1 to y2
 proc seq_m3 {x y1 y2 {half 0.15}} {
-    seq_box m3 [expr {$x - $half}] [expr {min($y1, $y2) - 0.165}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.165}]
+    paint_um m3 [expr {$x - $half}] [expr {min($y1, $y2) - 0.165}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.165}]
 }
 
 # Nets that switch in every bit cycle run their lanes on metal4, which sits further
@@ -359,7 +356,7 @@ proc seq_m3 {x y1 y2 {half 0.15}} {
 set seq_m4_nets {ck2 ck3 ready outp outn}
 
 proc seq_m4 {x y1 y2} {
-    seq_box m4 [expr {$x - 0.17}] [expr {min($y1, $y2) - 0.17}] [expr {$x + 0.17}] [expr {max($y1, $y2) + 0.17}]
+    paint_um m4 [expr {$x - 0.17}] [expr {min($y1, $y2) - 0.17}] [expr {$x + 0.17}] [expr {max($y1, $y2) + 0.17}]
 }
 
 # One generated cell per device size, placed by the edge of its diffusion on the gate
@@ -391,7 +388,7 @@ proc seq_device {kind w l x yedge} {
 
 # labelled port on metal
 proc seq_pin {name index layer x1 y1 x2 y2} {
-    seq_box $layer $x1 $y1 $x2 $y2
+    paint_um $layer $x1 $y1 $x2 $y2
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c $layer
     port make $index
@@ -400,13 +397,13 @@ proc seq_pin {name index layer x1 y1 x2 y2} {
 # TAPS AND RAILS
 proc seq_rails {x1 x2 vss_y vdd_y nwell_y} {
     foreach {y diff cont} [list $vss_y psd psc $vdd_y nsd nsc] {
-        seq_box m1 $x1 $y $x2 [expr {$y + 0.48}]
-        seq_box $diff [expr {$x1 + 0.2}] [expr {$y + 0.07}] [expr {$x2 - 0.2}] [expr {$y + 0.41}]
-        seq_box $cont [expr {$x1 + 0.32}] [expr {$y + 0.155}] [expr {$x2 - 0.32}] [expr {$y + 0.325}]
-        seq_box li [expr {$x1 + 0.24}] [expr {$y + 0.155}] [expr {$x2 - 0.24}] [expr {$y + 0.325}]
-        seq_box mcon [expr {$x1 + 0.34}] [expr {$y + 0.155}] [expr {$x2 - 0.34}] [expr {$y + 0.325}]
+        paint_um m1 $x1 $y $x2 [expr {$y + 0.48}]
+        paint_um $diff [expr {$x1 + 0.2}] [expr {$y + 0.07}] [expr {$x2 - 0.2}] [expr {$y + 0.41}]
+        paint_um $cont [expr {$x1 + 0.32}] [expr {$y + 0.155}] [expr {$x2 - 0.32}] [expr {$y + 0.325}]
+        paint_um li [expr {$x1 + 0.24}] [expr {$y + 0.155}] [expr {$x2 - 0.24}] [expr {$y + 0.325}]
+        paint_um mcon [expr {$x1 + 0.34}] [expr {$y + 0.155}] [expr {$x2 - 0.34}] [expr {$y + 0.325}]
     }
-    seq_box nwell $x1 $nwell_y $x2 [expr {$vdd_y + 0.7}]
+    paint_um nwell $x1 $nwell_y $x2 [expr {$vdd_y + 0.7}]
 }
 
 # rail to metal3 lane
@@ -473,18 +470,18 @@ proc seq_row {columns lanes tracks points rows {width ""}} {
             set side [expr {$l / 2.0 + 0.145}]
             foreach net [list $left $right] sx [list [expr {$x - $side}] [expr {$x + $side}]] {
                 if {$net eq "vdd"} {
-                    seq_box m1 [expr {$sx - 0.115}] $ybot [expr {$sx + 0.115}] [expr {$y(vdd) + 0.2}]
+                    paint_um m1 [expr {$sx - 0.115}] $ybot [expr {$sx + 0.115}] [expr {$y(vdd) + 0.2}]
                 } elseif {$net eq "vss"} {
-                    seq_box m1 [expr {$sx - 0.115}] [expr {$y(vss) + 0.3}] [expr {$sx + 0.115}] $ytop
+                    paint_um m1 [expr {$sx - 0.115}] [expr {$y(vss) + 0.3}] [expr {$sx + 0.115}] $ytop
                 }
             }
             if {$gate eq "vdd" || $gate eq "vss"} { error "gate $gate in a row" }
             set ty $seq_track_y($track($gate))
             lappend xs($gate) $x
             if {$kind eq "n"} {
-                seq_box m1 [expr {$x - 0.13}] [expr {$y(ntop) + 0.2}] [expr {$x + 0.13}] $ty
+                paint_um m1 [expr {$x - 0.13}] [expr {$y(ntop) + 0.2}] [expr {$x + 0.13}] $ty
             } else {
-                seq_box m1 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] [expr {$y(pbot) - 0.25}]
+                paint_um m1 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] [expr {$y(pbot) - 0.25}]
             }
             seq_via1 $x $ty
         }
@@ -522,12 +519,12 @@ proc seq_row {columns lanes tracks points rows {width ""}} {
                 set rsx [expr {$seq_col_x([expr {$i + 1}]) - [lindex $rdev 2] / 2.0 - 0.145}]
             }
             if {$lnet ne "" && $lnet eq $rnet && $lnet ni {vdd vss}} {
-                seq_box li $lsx [expr {$yb - 0.085}] $rsx [expr {$yb + 0.085}]
+                paint_um li $lsx [expr {$yb - 0.085}] $rsx [expr {$yb + 0.085}]
             }
             foreach net [list $lnet $rnet] sx [list $lsx $rsx] {
                 if {$net eq "" || $net in {vdd vss}} continue
                 if {$own($kind) eq $net} {
-                    seq_box m1 [expr {min($sx, $lx) - 0.1}] [expr {$yb - 0.1}] [expr {max($sx, $lx) + 0.1}] [expr {$yb + 0.1}]
+                    paint_um m1 [expr {min($sx, $lx) - 0.1}] [expr {$yb - 0.1}] [expr {max($sx, $lx) + 0.1}] [expr {$yb + 0.1}]
                     lappend reach($net) $yb
                 } elseif {!($lnet eq $rnet)} {
                     # an unbridged terminal must have the lane
@@ -539,7 +536,7 @@ proc seq_row {columns lanes tracks points rows {width ""}} {
             if {$net eq "" || $net eq "-"} continue
             set ty $seq_track_y($track($net))
             lappend reach($net) $ty
-            seq_box m1 [expr {$lx - 0.1}] [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.1}] \
+            paint_um m1 [expr {$lx - 0.1}] [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.1}] \
                 [expr {$lx + 0.1}] [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.1}]
             seq_via1 $lx $ty
             lappend xs($net) $lx
@@ -568,13 +565,13 @@ proc seq_row {columns lanes tracks points rows {width ""}} {
         }
         lappend used [list $net $k $x1 $x2]
         set ty $seq_track_y($k)
-        seq_box m2 $x1 [expr {$ty - 0.07}] $x2 [expr {$ty + 0.07}]
+        paint_um m2 $x1 [expr {$ty - 0.07}] $x2 [expr {$ty + 0.07}]
         # Minimum-width tracks couple less. Pads closer than 0.8 um are joined, so that no
         # notch is left between them.
         set points [lsort -real $xs($net)]
         foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
             if {$b - $a < 0.8} {
-                seq_box m2 $a [expr {$ty - 0.13}] $b [expr {$ty + 0.13}]
+                paint_um m2 $a [expr {$ty - 0.13}] $b [expr {$ty + 0.13}]
             }
         }
     }
@@ -589,7 +586,7 @@ proc seq_supply {rows height} {
     global x_vss x_vdd
     array set y $rows
     foreach x [list $x_vss $x_vdd] {
-        seq_box m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $height
+        paint_um m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $height
     }
     seq_rail_tap $x_vss [expr {$y(vss) + 0.24}]
     seq_rail_tap $x_vdd [expr {$y(vdd) + 0.24}]
@@ -693,9 +690,9 @@ foreach {x y} [list $x_ck2 $gen_y(1) $x_ck3 $gen_y(1)] {
 foreach k {0 1 2 3 4 5 6 7} {
     seq_m3 $x_resn($k) 0 $gen_y(0)
 }
-seq_box m3 [expr {$x_track - 0.15}] 0 [expr {$x_track + 0.15}] $gen_height
+paint_um m3 [expr {$x_track - 0.15}] 0 [expr {$x_track + 0.15}] $gen_height
 foreach x [list $x_ready $x_outp $x_outn] {
-    seq_box m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] $gen_height
+    paint_um m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] $gen_height
 }
 
 # BIT SLICE
@@ -761,10 +758,10 @@ array set slice_y [array get seq_track_y]
 array set slice_lane [array get seq_lane_x]
 seq_supply $slice_rows $slice_height
 foreach x [list $x_track $x_trackb] {
-    seq_box m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $slice_height
+    paint_um m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $slice_height
 }
 foreach x [list $x_ck2 $x_ck3 $x_ready $x_outp $x_outn] {
-    seq_box m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] $slice_height
+    paint_um m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] $slice_height
 }
 
 # TOP
