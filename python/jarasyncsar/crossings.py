@@ -150,9 +150,10 @@ def table(out, limits):
             path = Path(out) / f"{case.name}-{bench}.log"
             if not path.is_file():
                 raise CrossingError(f"{path}: no log")
+            text = path.read_text()
             try:
-                check_source(path.read_text(), bench)
-                figures = read_figures(path.read_text(), bench, names)
+                check_source(text, bench)
+                figures = read_figures(text, bench, names)
             except CrossingError as error:
                 raise CrossingError(f"{path}: {error}") from None
             values = ", ".join(f"{name} {figures[name]:.4g}" for name in names)
