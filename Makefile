@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all setup rtl layout pictures tables budget stimulus stimulus-check test run signoff check clean crossings
+.PHONY: all setup rtl layout pictures tables budget stimulus stimulus-check test run signoff check clean crossings control flow fft plots
 
 all: rtl
 
@@ -12,6 +12,17 @@ rtl: $(BUILD)/sar_ctrl_cosim.vvp
 $(BUILD)/sar_ctrl_cosim.vvp: rtl/sar_ctrl.sv bench/sar_ctrl_cosim.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ -s sar_ctrl_cosim $^
+
+# CONTROL LOGIC
+# The self-checking testbench around the model and the reset test, in Icarus.
+control:
+	tb/run.sh sar_ctrl_tb
+	tb/run.sh sar_ctrl_reset_tb
+
+# The stock OpenROAD flow of the control and OpenSTA at the slow and fast corners,
+# in build/control/flow.
+flow:
+	flow/run.sh
 
 # CORE LAYOUT
 # One Magic session draws both cells. Magic writes its .mag cells into the
@@ -44,6 +55,7 @@ budget:
 # GENERATED STIMULUS
 stimulus:
 	$(PYTHON) python/jarasyncsar/levels.py --out bench
+	$(PYTHON) python/jarasyncsar/fft_stimulus.py --out bench
 
 # TESTS AND RUNS
 test:
@@ -67,6 +79,39 @@ crossings:
 	$(PYTHON) python/jarasyncsar/crossings.py table --out $(BUILD)/crossings > $(BUILD)/crossings/table.rst && cat $(BUILD)/crossings/table.rst; \
 	exit $$(( status || $$? ))
 
+# INTERLEAVED TRANSISTOR RECORD
+# Eight runs of the whole converter at typical, each 16 conversions of one phase of a
+# coherent near-Nyquist sine, interleaved into one 128-point record. It gates nothing:
+# the figures and any failure are left in build/fft.
+FFT_JOBS ?= 2
+
+fft: rtl layout
+	@mkdir -p $(BUILD)/fft
+	signoff sim $(CONFIG) fft_record --corner tt --at phase=0,1,2,3,4,5,6,7 -j $(FFT_JOBS) --out $(BUILD)/fft/runs; status=$$?; \
+	$(PYTHON) python/jarasyncsar/fft.py record $(BUILD)/fft/runs/spec/fft_record/tt_phase_* --out $(BUILD)/fft > $(BUILD)/fft/figures.txt; record=$$?; \
+	cat $(BUILD)/fft/figures.txt; exit $$(( status || record ))
+
+# DATASHEET PLOTS
+# Small PNGs in doc/, each from the runs named below: dac_weights at tt, ss and ff and
+# one conversion at ss (a few block decks and three conversions, run here), the model's
+# sine record at tt (run here) and make fft's record (not rerun here).
+PLOTS := $(BUILD)/plots
+MODEL_RECORD ?= $(PLOTS)/model/spec/model/tt/record.txt
+MODEL_SAMPLES ?= 8192
+
+plots: rtl layout
+	signoff sim $(CONFIG) dac_weights --corner tt,ss,ff --samples 0 -j 2 --out $(PLOTS)/dac_weights
+	signoff sim $(CONFIG) waveforms --corner ss --out $(PLOTS)/waveforms
+	signoff sim $(CONFIG) model --corner tt --out $(PLOTS)/model
+	$(PYTHON) python/jarasyncsar/plots.py linearity $(foreach corner,tt ss ff,$(corner)=$(PLOTS)/dac_weights/spec/dac_weights/$(corner)) \
+	  --out doc/dnl_inl.png --title "DNL and INL from the bit weights (CDAC schematic)"
+	$(PYTHON) python/jarasyncsar/plots.py waveforms $(PLOTS)/waveforms/spec/waveforms/ss \
+	  --out doc/conversion_ss.png --title "One conversion at ss, 1.71 V, -40 C, extracted core"
+	$(PYTHON) python/jarasyncsar/plots.py spectrum $(BUILD)/fft/record.txt --samples 128 --cycles 63 \
+	  --out doc/spectrum_transistor.png --title "Transistors at tt, extracted core: 8 runs of 16 interleaved"
+	$(PYTHON) python/jarasyncsar/plots.py spectrum $(MODEL_RECORD) --samples $(MODEL_SAMPLES) \
+	  --out doc/spectrum_model.png --title "Model at tt, near-Nyquist -1 dBFS sine"
+
 clean:
 	rm -rf $(BUILD)
 
@@ -85,4 +130,5 @@ check: rtl layout tables stimulus-check
 
 stimulus-check:
 	@$(PYTHON) python/jarasyncsar/levels.py --out $(BUILD)/stimulus_check
+	@$(PYTHON) python/jarasyncsar/fft_stimulus.py --out $(BUILD)/stimulus_check
 	@for file in $(BUILD)/stimulus_check/*.spice; do cmp -s $$file bench/$$(basename $$file) || { echo "bench/$$(basename $$file) is stale: make stimulus"; exit 1; }; done

@@ -4,8 +4,6 @@ dac_weights: half-step of each bit of sar_cdac on floating top plates
 .include netlist/sar_cdac.spice
 .include netlist/sar_comparator.spice
 
-.csparam half_vdd={vdd/2}
-
 * SUPPLY AND REFERENCES
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -56,50 +54,11 @@ xcomparator topp topn clkc outp outn ready vdd vss sar_comparator
 save v(topp) v(topn) v(dp7)
 tran 10p 59n
 
-* WEIGHTS
-let diff = v(topp) - v(topn)
-meas tran before7 find diff at=3n
-meas tran after7 find diff at=6.9n
-meas tran before6 find diff at=11n
-meas tran after6 find diff at=14.9n
-meas tran before5 find diff at=19n
-meas tran after5 find diff at=22.9n
-meas tran before4 find diff at=27n
-meas tran after4 find diff at=30.9n
-meas tran before3 find diff at=35n
-meas tran after3 find diff at=38.9n
-meas tran before2 find diff at=43n
-meas tran after2 find diff at=46.9n
-meas tran before1 find diff at=51n
-meas tran after1 find diff at=54.9n
-let w7 = abs(after7 - before7)
-let w6 = abs(after6 - before6)
-let w5 = abs(after5 - before5)
-let w4 = abs(after4 - before4)
-let w3 = abs(after3 - before3)
-let w2 = abs(after2 - before2)
-let w1 = abs(after1 - before1)
-echo "w7 = $&w7"
-echo "w6 = $&w6"
-echo "w5 = $&w5"
-echo "w4 = $&w4"
-echo "w3 = $&w3"
-echo "w2 = $&w2"
-echo "w1 = $&w1"
-echo "7 $&w7" > weights.txt
-echo "6 $&w6" >> weights.txt
-echo "5 $&w5" >> weights.txt
-echo "4 $&w4" >> weights.txt
-echo "3 $&w3" >> weights.txt
-echo "2 $&w2" >> weights.txt
-echo "1 $&w1" >> weights.txt
-
-* SETTLING OF THE 64-UNIT BIT TO 1/4 LSB
-let error7 = abs(diff - after7)
-meas tran edge7 when v(dp7)=$&half_vdd rise=1
-meas tran settled7 when error7=1.953e-3 fall=last from=3n to=6.9n
-let settle7_ns = (settled7 - edge7) * 1e9
-echo "settle7_ns = $&settle7_ns"
+* STAIRCASE
+* The post script takes each weight from the plateaus before each step and before its
+* return, at the step times above, and the 64-unit bit's settling from dp7.
+let difference = v(topp) - v(topn)
+wrdata staircase.txt difference v(dp7)
 .endc
 
 .end

@@ -93,8 +93,10 @@ First review
      - moderate
      - Cp is held to 27 fF and the reference span is set for 2 Vpp at cap low; the model's
        sine is at -1 dBFS.
-     - ``dac_weights`` prints ``full_scale_v`` at every corner. The model bench that is to
-       print full scale at ff is not built yet and stands in the pending list.
+     - ``dac_weights`` and the model bench print ``full_scale_v`` at every corner, and row
+       ``sndr`` holds at ff with the -1 dBFS sine. Not met: full scale at ff is 1.982 Vpp
+       from the model's weights deck, which holds the samplers and the top-plate wiring
+       (pending row ``full_scale_cap_low``).
    * - R12
      - The CPU budget was about half of what the rows need.
      - moderate
@@ -121,15 +123,22 @@ Second review
      - serious
      - The model is to take the sampler's signal-dependent lag, measured with the
        transistor sampler and live vcm switches on a near-Nyquist sine.
-     - Not built yet: the model and its parameter deck stand in the pending list with
-       this rule.
+     - Row ``sndr`` (bench ``model``): ``bench/model_lag.sp`` runs both transistor
+       samplers with the whole sar_cdac and live vcm switches on a 7.25 MHz sine at
+       16 MS/s, and the model takes each side's lag as a function of the input level.
+       Planted fault ``sampler_switch_minimum_width`` (the switch drawn at 0.42 um, whose
+       lag only a fast input shows) must fail ``sndr``.
    * - S2
      - No row covers the control's share of the conversion window; dp/dn treated as
        asynchronous let every slack row pass.
      - serious
      - The flow is to constrain dp/dn to arrive 45 ns after track falls, captured three
        clock cycles after the edge that ends track.
-     - Not built yet: the control's flow stands in the pending list with this rule.
+     - Rows ``control_setup_slow``, ``control_hold_slow``, ``control_setup_fast`` and
+       ``control_hold_fast`` (bench ``control_flow``): dp/dn arrive 45 ns after track
+       falls, as a generated clock whose latency holds the clock-to-track delay, and are
+       read three cycles after the edge that ends track. The code register takes them
+       from the pins on a gated clock and decodes the forcing behind it.
    * - S3
      - The sign can be decided before the sampling switches open.
      - serious
@@ -143,7 +152,8 @@ Second review
      - serious
      - The control sets track asynchronously while reset is low, which clears the
        sequencer.
-     - Row ``reset_clears_rails`` (bench ``startup``, every corner).
+     - Row ``reset_clears_rails`` (bench ``startup``, every corner); ``control_bench``
+       checks that reset raises track within 1 ns.
 
 Repairs after the first landing
 -------------------------------

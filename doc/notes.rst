@@ -97,8 +97,14 @@ Whole converter
   through the forward-biased junctions of the vrefp switches at time zero. The
   references of the whole-converter benches now ramp with the supply.
 - A 32-conversion run took 9 CPU-minutes with ngspice's default solver. KLU makes it
-  about 5, still above the 4 CPU-minute target. Loosening ``xtrtol`` for the XSPICE
-  devices to 7 made it faster again but broke conversions, and was not kept.
+  about 5, still above the 4 CPU-minute target.
+- ``xtrtol`` (the trtol that ngspice uses once a deck holds an XSPICE device) was swept
+  on the first six conversions of the dc_levels deck with the extracted core, tt and ss.
+  At 4 and 5 the codes were those of the default 1, and the top plates 1 ns after each
+  sample and 40 ns later stayed within 0.12 mV (4) and 0.26 mV (5) of it, for 67 % and
+  51 % of the CPU time at tt. At 6 the first conversion after reset ended 15 mV away on
+  the top plates, a bit decided wrongly, and at 7 every reported code moved by 1 or
+  2. The harness uses 4, two steps from the first failure.
 - Any XSPICE instance in a deck makes ngspice take about 2.5 times as many timepoints
   through each conversion. In a 120 ns slice of the tt dc_levels deck, 617 timepoints
   were accepted with the control replaced by a pulse source and 1520 with only an
@@ -169,3 +175,45 @@ Regeneration bench
 - In the first regeneration deck the altered source values went through as six-digit
   text, so inputs below about 1 uV rounded away and the 1 uV decision read 2.2 to 2.9 ns.
   The input halves now sit in series with the common mode.
+
+Model and its parameters
+------------------------
+
+- The first weights deck of the parameter bench held only the CDAC and the comparator,
+  as the dac_weights bench does. It left out the samplers' junctions and the 3 fF of
+  wire on each top plate, so the model's full scale came out wide and at tt it read
+  1, 10, 19, 28 and 245, 254 where the transistors read 0, 9, 18, 27 and 246, 255
+  (model_agreement 1 LSB). bench/model_weights.sp now holds both samplers, switched off,
+  and the wire load, and the model's codes on the same transistor record all agree.
+- With those loads on the array, full scale at ff is 1.982 Vpp, short of the 2 Vpp that
+  the reference span was set for from the estimated parasitic. A span large enough for
+  2 Vpp at ff would put ss at about 2.03 Vpp, where the start-up bench's levels come
+  out 181 codes apart against its 184 +- 2, so the span was left and the shortfall
+  stands in the pending list.
+- A single decision from reset trips 0.1 to 0.2 mV lower than the comparator's input
+  ramp says, since a ramp decision depends on the one before. The model takes the
+  ramp's trip point.
+
+Control
+-------
+
+- With dp/dn constrained to arrive 45 ns after track falls, the first control had
+  -1.12 ns of setup slack at the slow corner. Its whole share of the window is
+  46.875 - 45 = 1.875 ns, and clock to track alone took about 1.6 ns. Track now comes
+  from a register that resets to 0 through an inverter (the set-type register is about
+  0.25 ns slower), and the code register takes dp/dn straight from the pins on a clock
+  gated to the capture edge, with the forcing decoded behind it.
+- In an intermediate version the conversion log of the transistor benches, which reads
+  the code on the rising edge of eoc, logged the previous conversion's code. eoc is now
+  assigned after the code in the same block.
+- The flow's port buffering picked a delay cell for track, which put 0.6 ns on a clock
+  that timing repair never resizes; the ports take buf_4. Left to itself, the clock tree
+  balanced the clock gate's delay away and the slow setup slack fell to 0.03 ns, so the
+  tree is built without insertion delay.
+
+Records
+-------
+
+- Reading each staircase plateau as a plain 0.5 ns average gave a DNL of 0.0216 LSB at
+  tt against 0.0204 from the deck's measures, because the plateaus still creep by about
+  0.005 LSB. Each plateau is now a straight-line fit read at its end.

@@ -1,17 +1,21 @@
-"""DNL of the converter from each bit's measured DAC half-step."""
+"""DNL of the converter from each bit's DAC half-step, measured on the top-plate staircase of the dac_weights bench."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jarasyncsar.linearity import code_edges, dnl, worst  # noqa: E402
-from jarasyncsar.records import RecordError, report, run_folder  # noqa: E402
+from jarasyncsar.records import RecordError, read_waveforms, report, run_folder  # noqa: E402
+from jarasyncsar.staircase import BITS, settle_ns, steps, weights  # noqa: E402
+
+WAVES = ["difference", "dp7"]  # as the deck writes them to staircase.txt
 
 
 def read_weights(path):
-    """weights.txt: 'bit volts' for bits 7 down to 1, one a line."""
+    """weights.txt: 'bit volts' for bits 7 down to 1, one a line, as measure() leaves it for the plots."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no weights file")
@@ -38,11 +42,28 @@ def figures(weights):
     return {"max_dnl_lsb": worst(dnl(edges)), "full_scale_v": float(edges[-1] - edges[0]) * 256 / 254}
 
 
+def measure(folder):
+    """Figures of one run from its staircase.txt; the weights are also written to weights.txt in the folder."""
+    time, waves = read_waveforms(folder / "staircase.txt", WAVES)
+    found = steps(time, waves["difference"])
+    values, missing, wrong_sign = weights(found)
+    (folder / "weights.txt").write_text("".join(f"{bit} {value:.6e}\n" for bit, value in zip(BITS, values)))
+    result = figures(values)
+    # A bit that does not move, or moves the wrong way, leaves no fair DNL.
+    if missing or wrong_sign:
+        result["max_dnl_lsb"] = math.nan
+    result.update({f"w{bit}": value for bit, value in zip(BITS, values)})
+    result["missing_steps"] = missing
+    result["wrong_sign_steps"] = wrong_sign
+    result["settle7_ns"] = settle_ns(time, waves["difference"], waves["dp7"], found[7][1])
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--weights", help="default: weights.txt in the run folder")
+    parser.add_argument("--folder", help="run folder (default: SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    return report("dac_weights", lambda: figures(read_weights(Path(args.weights) if args.weights else run_folder() / "weights.txt")))
+    return report("dac_weights", lambda: measure(Path(args.folder) if args.folder else run_folder()))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,301 @@
+"""The model's rows: SNDR and SFDR on a near-Nyquist sine, and its codes on the 32 DC levels against the transistors."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from jarasyncsar.levels import Schedule, dc_levels_differential, level_codes  # noqa: E402
+from jarasyncsar.model_params import (ROOT, CircuitError, Corner, SimulationError, bench_conditions,  # noqa: E402
+                                      deck_text, measure, run_deck, write_parameters)
+from jarasyncsar.records import RecordError, read_conversions  # noqa: E402
+
+MODEL = ROOT / "rtl" / "sar_adc_model.sv"
+
+# Coherent record: a prime number of cycles in 8192 samples puts the sine next to
+# Nyquist and spreads the quantization error over many bins.
+SINE_POINTS = 8192
+SINE_CYCLES = 4093
+SINE_AMPLITUDE = 10 ** (-1 / 20)  # differential peak, V, -1 dBFS of the nominal 2 Vpp
+RATE = Schedule(16)
+INPUT_STEP_NS = 0.0625  # input updates in track, a whole number in the window
+
+
+# SPECTRUM
+
+def spectrum_figures(codes, cycles):
+    """SNDR and SFDR (dB) of a coherent record with the sine in bin `cycles`; DC is left out."""
+    codes = np.asarray(codes, dtype=float)
+    points = codes.size
+    if points < 16 or not 0 < cycles < points / 2:
+        raise ValueError(f"{points} points cannot hold {cycles} cycles")
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    # one-sided power: every bin but DC and Nyquist stands for two
+    power[1:(points + 1) // 2] *= 2
+    power[0] = 0.0
+    signal = power[cycles]
+    rest = np.delete(power, cycles)
+    sndr = 10 * math.log10(signal / rest.sum()) if rest.sum() > 0 else math.inf
+    sfdr = 10 * math.log10(signal / rest.max()) if rest.max() > 0 else math.inf
+    return sndr, sfdr
+
+
+# MODEL RUNS
+
+def decode(done, positive, negative):
+    """Code of one conversion as the control registers it, and whether it timed out.
+
+    Each bit is dual rail. An unresolved bit is forced as the control forces it: the
+    first one to 1 and every later one to 0.
+    """
+    code = 0
+    forced = False
+    for bit in range(7, -1, -1):
+        p, n = positive >> bit & 1, negative >> bit & 1
+        if p and n:
+            raise RecordError(f"bit {bit} has both rails set")
+        if not p and not n:
+            if not forced:
+                code |= 1 << bit
+            forced = True
+        elif p and not forced:
+            code |= 1 << bit
+    return code, forced or not done
+
+
+def read_model_codes(path, count):
+    """model_codes.txt: 'done dp dn' a line, dp and dn as binary."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no model codes")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 3 or words[0] not in ("0", "1") or not all(re.fullmatch(r"[01]{8}", word) for word in words[1:]):
+            raise RecordError(f"{path}:{number}: bad line {line!r}")
+        found.append(decode(words[0] == "1", int(words[1], 2), int(words[2], 2)))
+    if len(found) != count:
+        raise RecordError(f"{path}: {len(found)} conversions, expected {count}")
+    return found
+
+
+TESTBENCH = """`timescale 1ns / 1fs
+module {name};
+  real vinp, vinn, vrefp, vrefn, vcm, vdd, vss;
+  logic track;
+  logic [7:0] dp, dn;
+  logic done;
+  integer file, n, i;
+  real differential;
+{declarations}  sar_adc_model dut (.*);
+  initial begin
+    vdd = {vdd};
+    vss = 0.0;
+    vcm = {vcm};
+    vrefp = {vrefp};
+    vrefn = {vrefn};
+    vinp = vcm;
+    vinn = vcm;
+    track = 1'b1;
+    file = $fopen("model_codes.txt", "w");
+{body}
+    $fclose(file);
+    $finish;
+  end
+endmodule
+"""
+
+SINE_BODY = """    // one extra conversion first, while the top plates leave zero
+    for (n = 0; n <= {points}; n++) begin
+      for (i = 0; i < {steps}; i++) begin
+        differential = {amplitude} * $sin(6.283185307179586 * {frequency} * ($realtime - {window}) * 1e-9);
+        vinp = vcm + differential / 2.0;
+        vinn = vcm - differential / 2.0;
+        #{step};
+      end
+      track = 1'b0;
+      #{hold};
+      if (n > 0) $fwrite(file, "%b %b %b\\n", done, dp, dn);
+      track = 1'b1;
+    end"""
+
+LEVELS_BODY = """    // track as the control drives it: high for the clock cycle before each close
+    for (n = 0; n < {count}; n++) begin
+      differential = levels[n];
+      vinp = vcm + differential / 2.0;
+      vinn = vcm - differential / 2.0;
+      #({close} + n * {period} - {clock} - $realtime);
+      if (n > 0) $fwrite(file, "%b %b %b\\n", done, dp, dn);
+      track = 1'b1;
+      #{clock};
+      track = 1'b0;
+      #{settle};
+    end
+    #({period} - {clock} - {settle});
+    $fwrite(file, "%b %b %b\\n", done, dp, dn);"""
+
+
+def run_model(folder, name, body, parameters, seed, noise=True, declarations=""):
+    """Compiles the model with a testbench of the given body and runs it; returns its printed lines."""
+    vcm, span = bench_conditions()
+    text = TESTBENCH.format(name=name, vdd=f"{parameters['vdd']:.6g}", vcm=f"{vcm:.6g}",
+                            vrefp=f"{vcm + span / 2:.6g}", vrefn=f"{vcm - span / 2:.6g}", body=body,
+                            declarations=declarations)
+    bench = folder / f"{name}.sv"
+    bench.write_text(text)
+    binary = folder / f"{name}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", name, str(MODEL), str(bench)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise SimulationError(f"iverilog: {compiled.stderr.strip()}")
+    arguments = ["vvp", "-n", str(binary), f"+sar_params={parameters['file']}", f"+sar_seed={seed}"]
+    if not noise:
+        arguments.append("+sar_noise=0")
+    result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"FATAL|ERROR|error", result.stdout + result.stderr):
+        raise SimulationError(f"vvp {name}: exit {result.returncode}, see {folder / (name + '.log')}")
+    return result.stdout
+
+
+def full_scale(printed):
+    match = re.search(r"^full_scale_v = (\S+)", printed, re.MULTILINE)
+    if not match:
+        raise SimulationError("the model printed no full_scale_v")
+    return float(match.group(1))
+
+
+def sine_figures(conversions):
+    """Figures of the sine record; a timed-out conversion makes both nan."""
+    codes = [code for code, _ in conversions]
+    timeouts = sum(timed_out for _, timed_out in conversions)
+    sndr, sfdr = spectrum_figures(codes, SINE_CYCLES)
+    if timeouts:
+        sndr, sfdr = math.nan, math.nan
+    return {"conversions": len(codes), "timeouts": timeouts, "sndr_db": sndr, "sfdr_db": sfdr}
+
+
+def sine_body():
+    window = RATE.clock_ns
+    return SINE_BODY.format(points=SINE_POINTS, steps=round(window / INPUT_STEP_NS), step=INPUT_STEP_NS,
+                            window=window, hold=RATE.period_ns - window, amplitude=f"{SINE_AMPLITUDE:.9g}",
+                            frequency=f"{RATE.rate_msps * 1e6 * SINE_CYCLES / SINE_POINTS:.12g}")
+
+
+def levels_body(differential):
+    """Declarations and body of the DC-level testbench, on the schedule of the transistor stimulus."""
+    declarations = f"  real levels [0:{len(differential) - 1}];\n"
+    levels = "\n".join(f"    levels[{index}] = {value:.9g};" for index, value in enumerate(differential))
+    body = levels + "\n" + LEVELS_BODY.format(count=len(differential), close=RATE.first_close_ns,
+                                             period=RATE.period_ns, clock=RATE.clock_ns, settle=2.0)
+    return declarations, body
+
+
+# AGREEMENT
+
+def transistor_codes(conversions, schedule, count):
+    """Codes of the 32 levels from the control's log, by the close time of each conversion."""
+    codes, timeouts = {}, set()
+    for conversion in conversions:
+        index = schedule.conversion_at(conversion.closed_ns)
+        if index is None or not 1 <= index <= count:
+            continue
+        codes[index - 1] = conversion.code
+        if conversion.timeout:
+            timeouts.add(index - 1)
+    return codes, timeouts
+
+
+def agreement(model, transistors, count):
+    """Largest |model - transistor| code difference over the levels; nan with counts when a level is missing or timed out.
+
+    model is a list of (code, timed_out) a level; transistors a pair of
+    {level: code} and the set of timed-out levels.
+    """
+    codes, timeouts = transistors
+    missing = sum(level not in codes for level in range(count))
+    model_timeouts = sum(timed_out for _, timed_out in model)
+    figures = {"transistor_missing": missing, "transistor_timeouts": len(timeouts),
+               "model_timeouts": model_timeouts, "model_levels": len(model)}
+    difference = math.nan
+    if missing == 0 and not timeouts and model_timeouts == 0 and len(model) == count:
+        difference = float(max(abs(model[level][0] - codes[level]) for level in range(count)))
+    figures["max_difference_lsb"] = difference
+    return figures
+
+
+def whole_converter_deck(corner, folder):
+    """bench/dc_levels.sp on signoff's cells, with the project root put into the control's path."""
+    harness = (ROOT / "bench" / "whole_converter.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "whole_converter.spice").write_text(harness)
+    return deck_text(corner, ROOT / "bench" / "dc_levels.sp",
+                     ["netlist/sar_adc.spice", folder / "whole_converter.spice", "bench/stimulus_16msps.spice"])
+
+
+# ROWS
+
+def parameters(corner):
+    values, figures = measure(corner)
+    path = corner.folder / "model_params.txt"
+    write_parameters(path, values)
+    return {"file": path, "vdd": corner.vdd}, figures
+
+
+def model_row(corner, seed):
+    setup, figures = parameters(corner)
+    printed = run_model(corner.folder, "model_sine_tb", sine_body(), setup, seed)
+    conversions = read_model_codes(corner.folder / "model_codes.txt", SINE_POINTS)
+    # the record of codes, one a line, for the datasheet's spectrum
+    (corner.folder / "record.txt").write_text("".join(f"{code}\n" for code, _ in conversions))
+    result = {"full_scale_v": full_scale(printed)}
+    result.update(sine_figures(conversions))
+    result.update({name: value for name, value in figures.items() if name != "full_scale_v"})
+    return result
+
+
+def agreement_row(corner, seed):
+    setup, figures = parameters(corner)
+    count = len(level_codes())
+    differential = dc_levels_differential()
+    declarations, body = levels_body(differential)
+    printed = run_model(corner.folder, "model_levels_tb", body, setup, seed, noise=False, declarations=declarations)
+    model = read_model_codes(corner.folder / "model_codes.txt", len(differential))[1:]
+    transistor_folder = corner.folder / "transistors"
+    transistor_folder.mkdir(parents=True, exist_ok=True)
+    run_deck(transistor_folder, "dc_levels", whole_converter_deck(corner, transistor_folder))
+    conversions = read_conversions(transistor_folder / "codes.txt")
+    result = {"full_scale_v": full_scale(printed)}
+    result.update(agreement(model, transistor_codes(conversions, RATE, count), count))
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("row", choices=["model", "agreement"])
+    args = parser.parse_args(argv)
+    nan_figures = {"model": ["sndr_db", "sfdr_db"], "agreement": ["max_difference_lsb"]}[args.row]
+    try:
+        corner = Corner.from_environment()
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        figures = (model_row if args.row == "model" else agreement_row)(corner, seed)
+    except (SimulationError, RecordError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 2
+    except CircuitError as error:
+        # the blocks misbehaved, so the model has no parameters: a failing figure, not an error
+        print(f"model_bench: {error}", file=sys.stderr)
+        figures = {"parameters_missing": 1, **{name: math.nan for name in nan_figures}}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

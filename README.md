@@ -29,6 +29,7 @@ is 2 Vpp (1 LSB = 7.81 mV), set by the reference span (bench/conditions.spice).
 | sar_sequencer | netlist/sar_sequencer.spice, drawn by layout/core.tcl | track ready outp outn clkc dp7..dp0 dn7..dn0 done vdd vss | clkc generator with the DAC delay, 8-stage TSPC token register, 8 static dual-rail bit registers |
 | sar_adc | netlist/sar_adc.spice | vinp vinn vrefp vrefn vcm track dp7..dp0 dn7..dn0 done vdd vss | Top netlist: the four cells and estimated wire loads between them |
 | sar_ctrl | rtl/sar_ctrl.sv | clk rst_n dp[7:0] dn[7:0] -> track code[7:0] eoc timeout | Track window, code register with forcing of unresolved bits, eoc, timeout |
+| sar_adc_model | rtl/sar_adc_model.sv | as sar_adc, analog pins real | Real-number model, block parameters read from a file made at each corner |
 
 Bit i of dp/dn is the decision of code bit i (dp[i] means 1). dp[k]/dn[k] for k = 7..1
 drive the capacitor of 2^(k-1) units, and bit 0 has none. Reset holds track high
@@ -169,23 +170,11 @@ stands in the pending list. A block deck takes 10 seconds to 2 minutes of one co
 | netlist/ | the four leaf cells and the top netlist |
 | layout/ | core.tcl, the Magic script that draws the comparator and the sequencer, and snapshot.py for the pictures |
 | bench/ | ngspice decks, one per figure, the shared conditions and the control's bench wrapper |
-| rtl/ | sar_ctrl.sv |
-| python/jarasyncsar/ | sizing tables, error budget, stimulus generator and the post scripts that turn records into figures |
+| rtl/ | sar_ctrl.sv and the real-number model sar_adc_model.sv |
+| tb/ | the control's self-checking testbench around the model, its reset test and their runner |
+| flow/ | the control's stock OpenROAD flow: config, SDC and the script that runs it and OpenSTA |
+| python/jarasyncsar/ | sizing tables, error budget, stimulus generators, the model's parameter bench, the post scripts that turn records into figures, and the plot script |
 | python/tests/ | pytest tests of the measurement code |
 | signoff/ | sar_adc.toml, sar_core.toml, the locked limits and the pending list |
 | tests/faults/ | planted faults, applied by signoff to a copy |
-| doc/ | design review table, design notes, corner crossings and the two layout pictures |
-
-## Not built yet
-
-The real-number model (rtl/sar_adc_model), its parameter decks and the rows that it
-carries (sndr, sfdr, model_agreement), and the control's own bench, reset test and
-OpenROAD flow. They stand in signoff/pending. Two rules are set for them now:
-
-- The model takes, besides the bit weights, offset and noise, the sampler's
-  signal-dependent lag, measured in a block deck with the transistor sampler and live
-  vcm switches on a near-Nyquist sine, since a lag that the sampling row allows costs
-  about 2 dB of SNDR.
-- The control's flow constrains dp/dn to arrive 45 ns after track falls, captured three
-  clock cycles after the edge that ends track, so that the slack rows include the
-  control's share of the conversion window.
+| doc/ | datasheet, design review table, design notes, corner crossings and the datasheet's plots |
