@@ -4,6 +4,9 @@ whole converter, supply power of each block at 16 MS/s with a -1 dBFS sine
 .include bench/whole_converter.spice
 .include bench/stimulus_power.spice
 
+* looser timestep control for the XSPICE devices (bench/whole_converter.spice)
+.options xtrtol=4
+
 * METERED CONVERTER
 * The top netlist of sar_adc with one ammeter in each block's supply. Its wire loads
 * are those of netlist/sar_adc.spice and must follow it.
@@ -46,15 +49,14 @@ cwdn1 dn1 vss 10f
 cwdn0 dn0 vss 6f
 .ends sar_adc
 
-.save v(vdd) i(vsupply) i(v.xadc.vsampler) i(v.xadc.vdac) i(v.xadc.vcomparator) i(v.xadc.vsequencer)
-+ v(xref.vrefp_s) i(v.xref.vrefp_src) v(xref.vrefn_s) i(v.xref.vrefn_src) v(xref.vcm_s) i(v.xref.vcm_src)
+.save v(vdd) i(vsupply) v(xref.vrefp_s) i(v.xref.vrefp_src) v(xref.vrefn_s) i(v.xref.vrefn_src)
++ v(xref.vcm_s) i(v.xref.vcm_src) i(v.xadc.vsampler) i(v.xadc.vdac) i(v.xadc.vcomparator) i(v.xadc.vsequencer)
 .tran 1n {stop_ns*1n}
 
 .control
 run
-wrdata power_blocks.txt v(vdd) i(vsupply) i(v.xadc.vsampler) i(v.xadc.vdac) i(v.xadc.vcomparator)
-+ i(v.xadc.vsequencer) v(xref.vrefp_s) i(v.xref.vrefp_src) v(xref.vrefn_s) i(v.xref.vrefn_src)
-+ v(xref.vcm_s) i(v.xref.vcm_src)
+wrdata power_blocks.txt v(vdd) i(vsupply) v(xref.vrefp_s) i(v.xref.vrefp_src) v(xref.vrefn_s) i(v.xref.vrefn_src)
++ v(xref.vcm_s) i(v.xref.vcm_src) i(v.xadc.vsampler) i(v.xadc.vdac) i(v.xadc.vcomparator) i(v.xadc.vsequencer)
 .endc
 
 .end

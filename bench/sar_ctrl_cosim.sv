@@ -1,6 +1,10 @@
 // Control of the converter as the transistor benches run it, with a log of every reported conversion.
 
-`timescale 1ps / 1ps
+// The shim between ngspice and Icarus reports a time reversal, which voids the run, when
+// ngspice asks for a time more than one step of the simulation's precision behind
+// Icarus. At 25 MS/s ngspice asked for times up to 4 ps behind, so the control runs at
+// a precision of 10 ps, the delay of its bridges.
+`timescale 1ns / 10ps
 
 module sar_ctrl_cosim (
     input  logic       clk,
@@ -26,7 +30,7 @@ module sar_ctrl_cosim (
     closed_ns = -1.0;
   end
 
-  always @(negedge track) closed_ns = $realtime / 1000.0;
+  always @(negedge track) closed_ns = $realtime;
 
   always @(posedge eoc) begin
     $fwrite(log_file, "%0.4f %0d %0d\n", closed_ns, code, timeout);

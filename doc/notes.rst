@@ -103,8 +103,16 @@ Whole converter
   At 4 and 5 the codes were those of the default 1, and the top plates 1 ns after each
   sample and 40 ns later stayed within 0.12 mV (4) and 0.26 mV (5) of it, for 67 % and
   51 % of the CPU time at tt. At 6 the first conversion after reset ended 15 mV away on
-  the top plates, a bit decided wrongly, and at 7 every reported code moved by 1 or
-  2. The harness uses 4, two steps from the first failure.
+  the top plates, a bit decided wrongly, and at 7 every reported code moved by one or
+  two. We took 4, two steps from the first failure.
+- The first sign-off run with xtrtol 4 gave a conversion time of 41.2 ns at ss, -40 C,
+  against 40.3 ns before. The same conversion deck at xtrtol 1 and 4 gave the same codes,
+  with every one of its seven conversions 0.6 to 0.9 ns longer at 4, so the looser
+  tolerance slows the simulated bit loop by about 2 %. A second ``.options xtrtol=1``
+  line in the conversion deck changed nothing, since ngspice keeps the first value. The
+  harness now leaves xtrtol alone, the decks that measure codes and power set 4, and the
+  conversion bench keeps the default. Power at tt came out 297.0 uW at 4, against
+  295.9 uW at 1 before.
 - Any XSPICE instance in a deck makes ngspice take about 2.5 times as many timepoints
   through each conversion. In a 120 ns slice of the tt dc_levels deck, 617 timepoints
   were accepted with the control replaced by a pulse source and 1520 with only an
@@ -167,7 +175,10 @@ Layout and extraction
   sequencer's lanes moved to metal4 and at 151 ns again after the slice reorder, with
   ngspice's 'time reversal in Icarus Shim VPI': a timepoint that had already called
   the control's ``d_cosim`` was rejected, and the next call came earlier. The 16 MS/s runs did not
-  meet it. The stretch row rate_25msps has no figure until the bench avoids it.
+  meet it. The shim reports a reversal only when ngspice asks for a time more than one
+  step of the simulation's precision behind Icarus, and the reversals were 3 to 4 ps
+  at a precision of 1 ps. At a precision of 10 ps, the delay of the bridges, the
+  25 MS/s run at tt gave all 32 levels with no error (max_error_lsb 0).
 
 Regeneration bench
 ------------------

@@ -1,6 +1,6 @@
 // Conversion control of the asynchronous SAR converter: track window, code register, eoc and timeout.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 module sar_ctrl (
     input  logic       clk,      // four times the sample rate

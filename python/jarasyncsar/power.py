@@ -14,6 +14,8 @@ from jarasyncsar.records import RecordError, read_conversions, read_waveforms, r
 
 # each pair: the source's voltage and its current, as the deck writes them
 WAVES = ["vdd", "idd", "vrefp", "irefp", "vrefn", "irefn", "vcm", "icm"]
+# the metered deck adds the ammeter in each block's supply
+BLOCKS = ["sampler", "dac", "comparator", "sequencer"]
 
 
 def average_power(time, voltage, current, start, stop):
@@ -44,15 +46,29 @@ def judge(time, waves, conversions, schedule):
     }
 
 
+def block_power(time, waves, schedule):
+    """Power of each block from its supply ammeter, whose current flows into the block."""
+    start = (schedule.close_ns(1) - schedule.clock_ns) * 1e-9
+    stop = start + POWER_REPORTED * schedule.period_ns * 1e-9
+    return {f"{block}_uw": -average_power(time, waves["vdd"], waves["i" + block], start, stop) * 1e6
+            for block in BLOCKS}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder (default: SIGNOFF_DIR)")
+    parser.add_argument("--blocks", action="store_true", help="the metered deck (power_blocks.txt), with each block's power")
     args = parser.parse_args(argv)
 
     def measure():
         folder = Path(args.folder) if args.folder else run_folder()
-        time, waves = read_waveforms(folder / "power.txt", WAVES)
-        return judge(time, waves, read_conversions(folder / "codes.txt"), SCHEDULES["stimulus_power"])
+        schedule = SCHEDULES["stimulus_power"]
+        names = WAVES + ["i" + block for block in BLOCKS] if args.blocks else WAVES
+        time, waves = read_waveforms(folder / ("power_blocks.txt" if args.blocks else "power.txt"), names)
+        figures = judge(time, waves, read_conversions(folder / "codes.txt"), schedule)
+        if args.blocks:
+            figures.update(block_power(time, waves, schedule))
+        return figures
 
     return report("power", measure)
 

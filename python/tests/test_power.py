@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from jarasyncsar.levels import SCHEDULES
-from jarasyncsar.power import judge
+from jarasyncsar.power import BLOCKS, block_power, judge
 from jarasyncsar.records import Conversion
 
 SCHEDULE = SCHEDULES["stimulus_power"]
@@ -41,3 +41,12 @@ def test_timeout_fails():
 def test_short_log_fails():
     time, data = waves()
     assert math.isnan(judge(time, data, log()[:5], SCHEDULE)["power_uw"])
+
+
+def test_block_ammeters():
+    time, data = waves()
+    # an ammeter's current flows from the supply into its block
+    for share, block in zip([10, 20, 30, 40], BLOCKS):
+        data["i" + block] = share * 1e-6 * np.ones_like(time)
+    result = block_power(time, data, SCHEDULE)
+    assert [result[f"{block}_uw"] for block in BLOCKS] == pytest.approx([18, 36, 54, 72])

@@ -1,0 +1,108 @@
+"""The datasheet's table of figures, from the values.csv that a sign-off run leaves."""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# what each bench simulates, as the datasheet marks it
+SOURCES = {
+    "model": "model",
+    "model_agreement": "model and extracted",
+    "dac_weights": "schematic",
+    "sampling": "schematic",
+    "control_bench": "model (RTL)",
+    "control_reset": "RTL",
+    "control_flow": "routed control",
+}
+DEFAULT_SOURCE = "extracted"
+
+
+def rows_of(*configurations):
+    """Every [[spec]] row of the configurations, by name."""
+    rows = {}
+    for path in configurations:
+        with open(path, "rb") as file:
+            for row in tomllib.load(file).get("spec", []):
+                rows[row["name"]] = row
+    return rows
+
+
+def limit(row):
+    if "min" in row:
+        return f">= {row['min']:g}"
+    if "max" in row:
+        return f"<= {row['max']:g}"
+    return "reported"
+
+
+def place_name(place):
+    """'ss temp=-40' as 'ss at -40 C'."""
+    corner, _, setting = place.partition(" temp=")
+    return f"{corner} at {setting} C" if setting else place
+
+
+def table(values, rows):
+    lines = ["| Row | Figure | Conditions | Min | Typ | Max | Limit | Unit | Source |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name, found in values.items():
+        row = rows[name]
+        numbers = [value for _, value in found]
+        places = [place for place, _ in found]
+        typical = next((value for place, value in found if place.split()[0].rstrip(",") == "tt"), None)
+        bench = row["figure"].split(".")[0]
+        if any("sigma" in place for place in places):
+            where = places[0]
+        elif any("sample" in place for place in places):
+            where = f"tt, {len(places)} mismatch samples"
+            typical = None
+        elif bench.startswith("control"):
+            where = "one run"
+        else:
+            where = ", ".join(place_name(place) for place in places)
+        low, high = (min(numbers), max(numbers)) if len(numbers) > 1 else ("", "")
+        if len(numbers) == 1:
+            typical = numbers[0]
+        lines.append("| " + " | ".join([
+            name, row["figure"], where, number(low), number(typical), number(high), limit(row),
+            row.get("unit", ""), SOURCES.get(bench, DEFAULT_SOURCE)]) + " |")
+    return "\n".join(lines)
+
+
+def number(value):
+    if value is None or value == "":
+        return ""
+    if math.isnan(value):
+        return "nan"
+    return f"{value:.4g}"
+
+
+def read_values(path):
+    values = defaultdict(list)
+    with open(path, newline="") as file:
+        for record in csv.DictReader(file):
+            values[record["row"]].append((record["where"], float(record["value"])))
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", help="spec/values.csv of a sign-off run of signoff/sar_adc.toml")
+    args = parser.parse_args(argv)
+    rows = rows_of(ROOT / "signoff" / "sar_adc.limits.toml", ROOT / "signoff" / "sar_adc.toml")
+    values = read_values(args.values)
+    missing = [name for name in values if name not in rows]
+    if missing:
+        print(f"datasheet: rows {missing} are in no configuration", file=sys.stderr)
+        return 2
+    print(table(values, rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -129,6 +129,57 @@ sequencer's stores outside their cycle. signoff/sar_adc.toml simulates both cell
 Magic extracts them (capacitance only) in every bench; the sampler and the CDAC are
 still schematics there.
 
+## Model
+
+The real-number model, rtl/sar_adc_model.sv, has the ports of sar_adc with the analog
+pins as reals and runs in Icarus. Each side tracks the input through a first-order
+network whose time constant depends on the input level, which is the sampler's
+signal-dependent lag, and the held sample takes a kT/C noise draw. Each decided bit
+moves the top plates by its measured share of the array over the array plus its
+top-plate parasitic, with Vcm-based switching. The comparator decides against its
+offset plus a seeded noise draw, and each bit cycle takes its measured duration plus
+tau ln(v_ref / |v|) of regeneration, so an input exactly on a threshold stalls the loop
+until track rises and the control forces the code. The model prints its full scale.
+
+Its parameters are measured at each corner by python/jarasyncsar/model_params.py, which
+the benches model and model_agreement run first. It writes its own decks around the
+netlists that signoff supplies (comparator and sequencer extracted, sampler and CDAC
+schematics) and writes model_params.txt, which the model reads through
+`+sar_params=FILE`. It takes about 2 CPU-minutes a corner.
+
+| Parameters | Deck | How |
+|---|---|---|
+| Capacitor share of bits 7 to 1, top-plate parasitic | bench/model_weights.sp | Each bit's half-step on the top plates, with both samplers (off) and the top-plate wiring on the array |
+| Sampler lag as a function of the input level, each side | bench/model_lag.sp | Both transistor samplers with the whole sar_cdac and live vcm switches, six 15.6 ns windows of a 7.25 MHz sine at 16 MS/s, each window's code on the bottom plates in hold |
+| kT/C and comparator input noise | bench/noise.sp | Estimates from .noise |
+| Comparator offset | bench/model_comparator.sp | A fine input ramp that brackets the trip point |
+| Regeneration time constant | bench/model_regeneration.sp | Bisection for the trip point, then decisions at +-200 uV and +-20 uV |
+| Sign cycle and bit cycle | bench/sequencer.sp | Comparator and sequencer in their loop |
+
+The rows: `model` converts a coherent -1 dBFS sine of 4093 cycles in 8192 samples at
+16 MS/s (7.994 MHz) and prints SNDR and SFDR, and `model_agreement` converts the 32 DC
+levels, without noise, beside a fresh transistor run of the whole converter at the same
+corner.
+
+## Control
+
+rtl/sar_ctrl.sv counts the clock in Gray code, so track (high for the first of four
+cycles) comes from two registers through one gate and cannot glitch. Reset raises
+track without a clock. The code register takes dp/dn straight from the pins on a clock
+gated to the edge that starts the next track window, three cycles after track fell,
+and the forcing of unresolved bits, timeout and eoc are decoded behind it. The timing
+budget left to it is 46.875 - 45 = 1.875 ns at 64 MHz, and this is what the flow's
+constraint on dp/dn (45 ns after track falls, read three cycles later) holds.
+
+| Bench | What it does |
+|---|---|
+| control_bench (tb/sar_ctrl_tb.sv) | The control around the model with ideal parameters: every reported code against the model's rails and against the ideal quantization of the held input, the track and eoc cadence edge by edge, eoc low for the first conversion, four stalls on thresholds forced and flagged, reset 20 ns into a conversion, overrange inputs |
+| control_reset (tb/sar_ctrl_reset_tb.sv) | 40 reset episodes with unknown and random inputs, a stopped clock in some; every output bit checked for X or Z after reset |
+| control_flow (flow/run.sh) | The stock OpenROAD flow on sky130hd (CORNERS = slow fast), then OpenSTA on the routed netlist and its parasitics with the slow (ss_100C_1v60) and the fast (ff_n40C_1v95) Liberty, each alone, with a 5 % derate; the gate-level testbench on the routed netlist; power at tt from that testbench's activity |
+
+The kit has no Liberty at 1.71 or 1.89 V, so both timing corners lie outside the
+supply range, on the safe side.
+
 ## Running it
 
 The project needs the sign-off command `signoff`, which is installed on this kind of
