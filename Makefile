@@ -104,7 +104,7 @@ plots: rtl layout
 	signoff sim $(CONFIG) waveforms --corner ss --out $(PLOTS)/waveforms
 	signoff sim $(CONFIG) model --corner tt --out $(PLOTS)/model
 	$(PYTHON) python/jarasyncsar/plots.py linearity $(foreach corner,tt ss ff,$(corner)=$(PLOTS)/dac_weights/spec/dac_weights/$(corner)) \
-	  --out doc/dnl_inl.png --title "DNL and INL from the bit weights (CDAC schematic)"
+	  --out doc/dnl_inl.png --title "DNL and INL from the bit weights (CDAC schematic, comparator extracted)"
 	$(PYTHON) python/jarasyncsar/plots.py waveforms $(PLOTS)/waveforms/spec/waveforms/ss \
 	  --out doc/conversion_ss.png --title "One conversion at ss, 1.71 V, -40 C, extracted core"
 	$(PYTHON) python/jarasyncsar/plots.py spectrum $(BUILD)/fft/record.txt --samples 128 --cycles 63 \

@@ -198,8 +198,9 @@ extracted from their layouts unless marked otherwise.
        target.
      - moderate
      - Measured again with the extracted core: 15.8 to 24.9 CPU-minutes at tt, as the
-       machine is more or less loaded. The control's
-       ``d_cosim`` makes ngspice take about 2.5 times as many timepoints (doc/notes.rst,
-       whole converter); the row stands in the pending list with its figure and cause.
+       machine is more or less loaded, because the control's ``d_cosim`` makes ngspice
+       take about 2.5 times as many timepoints. The decks that measure codes and power
+       now set xtrtol to 4 (doc/notes.rst, whole converter), and the run takes
+       5.8 CPU-minutes; the row stands in the pending list with that figure.
      - ``make run`` on a clean clone and ``signoff sim signoff/sar_adc.toml dc_levels
        --corner tt``; row ``cpu_32_conversions`` of signoff/pending.

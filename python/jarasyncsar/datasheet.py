@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[2]
 SOURCES = {
     "model": "model",
     "model_agreement": "model and extracted",
-    "dac_weights": "schematic",
-    "sampling": "schematic",
+    "dac_weights": "extracted (comparator load)",
+    "sampling": "extracted (comparator load)",
     "control_bench": "model (RTL)",
     "control_reset": "RTL",
     "control_flow": "routed control",

@@ -1,0 +1,273 @@
+# jarasyncsar datasheet
+
+jarasyncsar is an 8-bit, 16 MS/s asynchronous SAR ADC hard macro on SKY130 at 1.8 V,
+for sensor-node chips that need low-power sampling. A bootstrapped switch on each side
+samples the differential input onto the top plates of a binary MIM capacitor DAC with
+Vcm-based switching. A StrongARM comparator decides each bit, and its ready signal
+clocks a TSPC token register, so the eight bit cycles time themselves within one sample
+period. A small synthesised control turns a clock at four times the sample rate into
+the track window and registers the code.
+
+## Features
+
+- 8 bits, 16 MS/s from a 64 MHz clock (four clock cycles a conversion)
+- 2 Vpp differential full scale about a common mode of 0.9 V
+- Bootstrapped LVT sampling switches, 15.6 ns track window
+- 127 unit MIM capacitors a side with Vcm-based switching, no capacitor for bit 0
+- Self-timed bit cycles, conversion within 45 ns at the slow corner
+- Dual-rail static bit registers, so a stalled loop is seen and its code forced
+- 1.71 to 1.89 V, -40 to 105 C, no trim
+
+## Block diagram
+
+```
+ vinp --[sar_sampler]--+-- topp --+                 +-- outp, outn, ready --> [sar_sequencer] -- dp[7:0], dn[7:0], done
+ vinn --[sar_sampler]--+-- topn --+-[sar_comparator]                      |  token register,
+          ^ track      [sar_cdac]         ^ clkc <-------------------------+  bit registers,
+          |               ^ dp/dn[7:1]    |                                   clkc generator
+          |               +---------------+----------------------------------- dp/dn
+ clk (4 fs) --> [sar_ctrl] --> track            dp/dn --> code[7:0], eoc, timeout
+```
+
+## Pins
+
+The analog macro (sar_adc) and the control (sar_ctrl) are delivered apart. The control
+is synthesised with the host chip's logic and placed beside the macro.
+
+| Pin | Block | Direction | Description |
+|---|---|---|---|
+| vinp, vinn | sar_adc | analog in | Differential input, common mode at vcm |
+| vrefp, vrefn | sar_adc | analog in | References, vcm +- 0.5175 V |
+| vcm | sar_adc | analog in | Common mode, 0.9 V |
+| track | sar_adc, sar_ctrl | in, out | High: sample; falling edge starts the conversion |
+| dp[7:0], dn[7:0] | sar_adc, sar_ctrl | out, in | Dual-rail bits; dp[k] high means bit k is 1, both low means unresolved |
+| done | sar_adc | out | Bit 0 decided |
+| vdd, vss | sar_adc | supply | 1.71 to 1.89 V |
+| clk | sar_ctrl | in | 4 fs, 64 MHz at 16 MS/s |
+| rst_n | sar_ctrl | in | Asynchronous reset, low active; holds track high |
+| code[7:0] | sar_ctrl | out | Code of the last conversion, offset binary |
+| eoc | sar_ctrl | out | One clock cycle high with each new code; low for the first conversion after reset |
+| timeout | sar_ctrl | out | The reported code had unresolved bits and was forced |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.71 | 1.8 | 1.89 | V |
+| Temperature | -40 | 27 | 105 | C |
+| Common mode vcm | | 0.9 | | V |
+| Reference span vrefp - vrefn | | 1.035 | | V |
+| Clock clk | 0.167 | 64 | 100 (stretch) | MHz |
+| Input, differential | -1 | | +1 | V |
+
+The corners of every figure below are tt (1.8 V, 27 C), ss (1.71 V, -40 C, resistors
+and capacitors high) and ff (1.89 V, 105 C, resistors and capacitors low). Rows held at
+the slow corner's other temperature name it.
+
+## Performance
+
+Every row of the specification and of the project, from the sign-off run that `.ci/run`
+made on a clean clone of commit 1c7dcd9 (`signoff run signoff/sar_adc.toml`; the table
+is typed by python/jarasyncsar/datasheet.py from that run's spec/values.csv). Min and max
+are over the corners or samples in the Conditions column, and Typ is the tt value. The
+control's rows come from one run each, with no corner.
+
+| Row | Figure | Conditions | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | dc_levels.max_error_lsb | tt |  | 0 |  | <= 1 | LSB | extracted |
+| dc_levels | dc_levels.max_error_lsb | tt, ss, ff | 0 | 0 | 1 | <= 1 | LSB | extracted |
+| startup | startup.bad_conversions | tt, ss, ff | 0 | 0 | 0 | <= 0 | conversions | extracted |
+| conversion_time | conversion.time_ns | ss at -40 C, ss at 105 C | 37.7 |  | 40.3 | <= 45 | ns | extracted |
+| dnl | dac_weights.max_dnl_lsb | tt, ss, ff | 0.0202 | 0.02044 | 0.02234 | <= 0.5 | LSB | extracted (comparator load) |
+| dnl_mismatch | dac_weights.max_dnl_lsb | tt, 20 mismatch samples | 0.01176 |  | 0.06944 | <= 0.5 | LSB | extracted (comparator load) |
+| sampling_error | sampling.error_mv | tt, ss, ff | 0.4425 | 0.527 | 0.6109 | <= 2.2 | mV | extracted (comparator load) |
+| noise | noise.input_noise_mv | tt at 105 C, ss at 105 C, ff at 105 C | 0.6339 | 0.641 | 0.6458 | <= 1.5 | mV | extracted |
+| sndr | model.sndr_db | tt, ss, ff | 48.46 | 48.46 | 48.55 | >= 43.5 | dB | model |
+| power | power.power_uw | tt |  | 297 |  | <= 300 | uW | extracted |
+| model_agreement | model_agreement.max_difference_lsb | tt, ss, ff | 0 | 0 | 1 | <= 1 | LSB | model and extracted |
+| comparator_offset | comparator.offset_mv | tt, sigma of 20 samples |  | 11.93 |  | reported | mV | extracted |
+| rate_25msps | dc_levels_25msps.max_error_lsb | tt |  | 0 |  | <= 1 | LSB | extracted |
+| sfdr | model.sfdr_db | tt, ss, ff | 63.47 | 67.11 | 67.12 | >= 60 | dB | model |
+| control_bench | control_bench.failures | one run |  | 0 |  | <= 0 | failures | model (RTL) |
+| control_reset | control_reset.unknown_outputs | one run |  | 0 |  | <= 0 | outputs | RTL |
+| control_routing | control_flow.route_violations | one run |  | 0 |  | <= 0 | violations | routed control |
+| control_setup_slow | control_flow.setup_slack_slow_ns | one run |  | 0.798 |  | >= 0 | ns | routed control |
+| control_hold_slow | control_flow.hold_slack_slow_ns | one run |  | 0.45 |  | >= 0 | ns | routed control |
+| control_setup_fast | control_flow.setup_slack_fast_ns | one run |  | 1.512 |  | >= 0 | ns | routed control |
+| control_hold_fast | control_flow.hold_slack_fast_ns | one run |  | 0.074 |  | >= 0 | ns | routed control |
+| sequencer_order | sequencer.bad_stores | tt, ss, ff | 0 | 0 | 0 | <= 0 | stores | extracted |
+| clkc_after_switch_off | conversion.clkc_before_switch_off | ss at -40 C, ss at 105 C | 0 |  | 0 | <= 0 | conversions | extracted |
+| reset_clears_rails | startup.rails_in_reset | tt, ss, ff | 0 | 0 | 0 | <= 0 | rails | extracted |
+| sampling_error_slow | sampling.error_mv | ss at -40 C, ss at 105 C | 0.4425 |  | 0.4498 | <= 2.2 | mV | extracted (comparator load) |
+| sampler_stress | sampling.stress_peak_v | tt, ss, ff | 1.911 | 1.911 | 1.93 | <= 1.95 | V | extracted (comparator load) |
+| control_gate_level | control_flow.gate_level_failures | one run |  | 0 |  | <= 0 | failures | routed control |
+
+Other figures of the same run:
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Full scale, model's weights deck (Vpp) | 1.999 | 2.012 | 1.982 | extracted |
+| Full scale, CDAC and comparator alone (Vpp) | 2.010 | 2.021 | 1.995 | extracted (comparator load) |
+| Comparator offset, nominal matching (mV) | -0.35 | -0.25 | -0.45 | extracted |
+| Sampler lag of the held sample at mid scale (ps) | 229 | 421 | 189 | extracted (comparator load) |
+| Sampler turn-off after track falls (ns) | 0.130 | 0.165 | 0.111 | extracted (comparator load) |
+| Loop with the comparator, track falling to done (ns) | 28.8 | 39.7 | 23.0 | extracted |
+| SNDR, interleaved 128-point transistor record (dB) | 48.4 | | | extracted |
+
+Full scale at ff is short of 2 Vpp by 0.9 %, so a 2 Vpp input clips by about 1 LSB at
+each end there. The -1 dBFS sine of the sndr row does not. The transistor record comes
+from `make fft` (below), not from the sign-off run.
+
+The Source column says what was simulated. Only the comparator and the sequencer are
+drawn, so "extracted" is a run in which they are simulated as Magic extracts them from
+their layout (capacitance only), with the sampler and the CDAC as schematics with
+estimated wire loads. "Extracted (comparator load)" marks a sampler or CDAC bench whose
+only drawn cell is the comparator on the top plates. "Model" is the real-number model
+with its parameters from block simulations at the same corner, "RTL" a logic
+simulation of the control, and "routed control" its routed netlist with the
+parasitics that the stock flow extracts. Noise is an estimate from .noise, because
+ngspice devices are silent in a transient.
+
+## Conversion timing
+
+```
+edge    E0      E1      E2      E3      E4      E5      E6      E7      E8
+clk     |^^^|___|^^^|___|^^^|___|^^^|___|^^^|___|^^^|___|^^^|___|^^^|___|^^^|___
+track   |^^^^^^^|_______________________|^^^^^^^|_______________________|^^^^^^^
+bits             7 6 5 4 3 2 1 0                 7 6 5 4 3 2 1 0
+done    ____________________________|^^^|___________________________|^^^|_______
+code    ================================X===============================X=======
+eoc     ________________________________|^^^^^^^|_______________________|^^^^^^^
+```
+
+Track is high for one clock cycle of every four (15.6 ns at 64 MHz) and falls at a
+rising clock edge. The switches open about 0.13 ns later (tt), the sequencer then
+raises clkc, and the bits are decided from bit 7 down. At the rising edge that starts
+the next track window, three clock cycles (46.9 ns) after track fell, the control
+registers dp/dn, forces any unresolved bits (the first one to 1, the rest to 0), raises
+timeout with such a code, and pulses eoc for one clock cycle. The host reads code while
+eoc is high. eoc stays low for the first conversion after reset release.
+
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| Clock frequency, 4 fs | 0.167 | 64 | 100 | MHz | |
+| Track window, one clock cycle | | 15.6 | | ns | at 64 MHz |
+| Sampler turn-off after track falls | 0.111 (ff) | 0.130 | 0.165 (ss) | ns | extracted (comparator load) |
+| Track falling to done | 23.0 (ff) | 28.8 | 40.3 (ss, -40 C) | ns | extracted |
+| Track falling to the capture edge | | 46.875 | | ns | three clock cycles |
+| eoc high | | 15.6 | | ns | one clock cycle |
+
+At 25 MS/s (100 MHz clock) the window is 10 ns and the capture edge comes 30 ns after
+track falls; the stretch row rate_25msps holds at tt (0 LSB on the 32 DC levels), and
+the other corners were not run there.
+
+## Lowest sample rate
+
+The bit registers are static and the token register is refreshed in every bit cycle, so
+only the bootstrap capacitor must hold its charge for a whole clock cycle, while track
+is high. A long track window was simulated at ff, 105 C (bench bench/droop.sp, sampler
+and CDAC schematics, comparator extracted), with a full-scale step in its last 15 ns:
+
+| Track window | Clock | Sample rate | Boost droop, P / N side | Sampling error |
+|---|---|---|---|---|
+| 15.6 ns | 64 MHz | 16 MS/s | | 0.67 mV |
+| 250 ns | 4 MHz | 1 MS/s | 58 / 49 mV | 0.85 mV |
+| 1 us | 1 MHz | 250 kS/s | 165 / 175 mV | 0.98 mV |
+| 4 us | 250 kHz | 62.5 kS/s | 188 / 507 mV | 1.79 mV |
+| 6 us | 167 kHz | 41.7 kS/s | 188 / 653 mV | 1.84 mV |
+
+The error stays within the 2.2 mV of the sampling row down to 41.7 kS/s (a 167 kHz
+clock), the lowest rate simulated, and this is the lowest rate on this sheet. A 20 us
+window did not finish within the bench's 60 minutes. The droop
+is the fall of the boosted gate above the input over the window, on the side held low
+(P) and high (N) until the step. The runs: bench droop at ff, the first four windows in one `signoff sim ... droop
+--corner ff --at track_ns=15.625,250,1000,4000` and 6 us alone, from a scratch
+configuration before the bench joined signoff/sar_adc.toml, on the netlists of commit
+1c7dcd9.
+
+## Comparator regeneration and timeout window
+
+The comparator regenerates with a time constant of 55 ps at tt, 178 ps at ss and 41 ps
+at ff (the model's parameter bench, extracted comparator, in the sign-off run named
+below). At ss, -40 C and 1.71 V the regeneration bench (`signoff sim
+signoff/sar_adc.toml regeneration --corner ss`, extracted core, gates nothing) gave
+decisions of 1.74, 2.13, 2.54 and 2.95 ns at 1 mV, 100 uV, 10 uV and 1 uV of input, a
+time constant of 176 ps.
+
+A conversion ends 40.3 ns after track falls there, and the control reads the bits
+46.875 ns after track falls, with dp/dn constrained to arrive by 45 ns. A decision may
+therefore take about 4.7 ns longer than usual, which only an input within about 5 fV of
+a threshold needs. Such a conversion is not lost: the control forces the unresolved bits
+(the first to 1, the rest to 0), which is within 1 LSB of the input, and raises
+timeout with the code.
+
+## Reference, vcm, input and clock
+
+| Input | Requirement |
+|---|---|
+| vrefp, vrefn | 1.4175 V and 0.3825 V (span 1.035 V about vcm), each from at most 20 ohm with 200 pF of decoupling on chip |
+| vcm | 0.9 V from at most 20 ohm with 200 pF of decoupling |
+| vinp, vinn | Common mode at vcm, each side from 100 ohm; each side loads the source with about 0.9 pF during the 15.6 ns track window |
+| clk | 64 MHz at 16 MS/s, 50 % duty cycle; track reaches the macro through a buffer with about 100 ps edges |
+| rst_n | Low for at least one clock cycle after the supply is up; track stays high while it is low |
+
+All figures on this sheet were simulated with these sources. At tt and 16 MS/s with a
+-1 dBFS sine, vrefp supplies 4.8 uA on average and vrefn sinks 4.2 uA, vcm carries
+0.3 uA, and the decoupling delivers the DAC's charge within each conversion (peaks of
+about 40 uA reach the sources). The supply draws 160 uA on average with peaks of
+3.9 mA (bench power_blocks, extracted core).
+
+## Power by block
+
+At tt, 1.8 V, 27 C and 16 MS/s with a -1 dBFS sine near Nyquist. The macro's blocks were
+measured with an ammeter in each block's supply (bench power_blocks, `signoff sim
+signoff/sar_adc.toml power_blocks --corner tt`, comparator and sequencer extracted, 8
+conversions). The control's power comes from OpenSTA at the tt Liberty on its routed
+netlist and parasitics, with the activity of its gate-level testbench (bench
+control_flow).
+
+| Block | Power (uW) |
+|---|---|
+| Samplers, both sides | 9.6 |
+| CDAC drivers | 27.2 |
+| References and vcm | 8.6 |
+| Comparator | 70.3 |
+| Sequencer | 176.8 |
+| Bench track buffer | 4.3 |
+| Macro, as the power row counts it | 296.9 |
+| Control (estimate, OpenSTA) | 54.2 |
+| Macro with its control | 351 |
+
+The power row of the specification (at most 300 uW) holds the transistor macro and is
+met. With its control the converter draws about 351 uW. The comparator and the
+sequencer draw most of it, in the drawn wiring of ready, outp, outn and the sequencer's
+clocks, which switch in every bit cycle.
+
+## Plots
+
+![DNL and INL](dnl_inl.png)
+
+![Model spectrum](spectrum_model.png)
+
+![Transistor record spectrum](spectrum_transistor.png)
+
+![One conversion at ss](conversion_ss.png)
+
+DNL and INL come from the bit weights of the dac_weights bench (CDAC schematic with its
+drivers, extracted comparator as load) at tt, ss and ff. The model's spectrum is its 8192-point record at tt, with
+parameters from the blocks at tt. The transistor spectrum is the 128-point record of
+`make fft`: eight runs of the whole converter at tt (extracted core), each 16
+conversions of a -1 dBFS sine of 63 cycles in 128 samples (7.875 MHz), with input
+phases shifted by 16 samples and interleaved. The conversion waveforms are the first
+reported conversion of bench waveforms, 1/8 LSB above mid scale, at ss, -40 C, 1.71 V,
+extracted core. The commands are
+those of `make plots` and `make fft`.
+
+## Layout
+
+| Cell | Size | Devices |
+|---|---|---|
+| sar_comparator | 15.05 x 27.05 um | 40 |
+| sar_sequencer | 40.05 x 80.92 um | 500 |
+
+![sar_comparator](sar_comparator.png) ![sar_sequencer](sar_sequencer.png)
