@@ -202,6 +202,9 @@ error budget), `make stimulus` (regenerates the bench stimulus files), `make tes
 Times measured in that CI run on the 8-core machine, with one other simulation on it:
 the whole of `.ci/run` took 29.6 minutes (172 CPU-minutes), of which sar_core took
 under a minute, the sar_adc spec check 21.8 minutes and its four planted faults 6.4.
+The same on a clean clone of commit 26ff88a, alone on the machine, gave the same
+figures in 35.0 minutes (207 CPU-minutes; spec 25.9, faults 7.1), so a run lies near
+or somewhat over the 30 minutes that CI aims at.
 `make check` gives signoff two workers a core, so that the long whole-converter runs
 start early. A 32-conversion whole-converter run (dc_levels at tt, extracted core)
 takes 5.8 CPU-minutes (`signoff sim signoff/sar_adc.toml dc_levels --corner tt`,

@@ -153,7 +153,7 @@ eoc is high. eoc stays low for the first conversion after reset release.
 | Clock frequency, 4 fs | 0.167 | 64 | 100 | MHz | |
 | Track window, one clock cycle | | 15.6 | | ns | at 64 MHz |
 | Sampler turn-off after track falls | 0.111 (ff) | 0.130 | 0.165 (ss) | ns | extracted (comparator load) |
-| Track falling to done | 23.0 (ff) | 28.8 | 40.3 (ss, -40 C) | ns | extracted |
+| Track falling to done | 23.0 (ff) | 28.8 | 40.3 (ss, -40 C) | ns | extracted (sequencer bench at tt and ff, conversion bench at ss) |
 | Track falling to the capture edge | | 46.875 | | ns | three clock cycles |
 | eoc high | | 15.6 | | ns | one clock cycle |
 
@@ -178,19 +178,20 @@ and CDAC schematics, comparator extracted), with a full-scale step in its last 1
 
 The error stays within the 2.2 mV of the sampling row down to 41.7 kS/s (a 167 kHz
 clock), the lowest rate simulated, and this is the lowest rate on this sheet. A 20 us
-window did not finish within the bench's 60 minutes. The droop
-is the fall of the boosted gate above the input over the window, on the side held low
-(P) and high (N) until the step. The runs: bench droop at ff, the first four windows in one `signoff sim ... droop
---corner ff --at track_ns=15.625,250,1000,4000` and 6 us alone, from a scratch
-configuration before the bench joined signoff/sar_adc.toml, on the netlists of commit
-1c7dcd9.
+window did not finish within the bench's 60 minutes. The droop is the fall of the
+boosted gate above the input over the window, on the side held low (P) and high (N)
+until the step. The runs: bench droop at ff, the first four windows in one `signoff sim
+... droop --corner ff --at track_ns=15.625,250,1000,4000` and 6 us alone, from a
+scratch configuration before the bench joined signoff/sar_adc.toml, on the netlists of
+commit 1c7dcd9.
 
 ## Comparator regeneration and timeout window
 
 The comparator regenerates with a time constant of 55 ps at tt, 178 ps at ss and 41 ps
 at ff (the model's parameter bench, extracted comparator, in the sign-off run named
-below). At ss, -40 C and 1.71 V the regeneration bench (`signoff sim
-signoff/sar_adc.toml regeneration --corner ss`, extracted core, gates nothing) gave
+above). At ss, -40 C and 1.71 V the regeneration bench (`signoff sim
+signoff/sar_adc.toml regeneration --corner ss` on commit a6a51de, whose drawn
+comparator is the present one, extracted core, gates nothing) gave
 decisions of 1.74, 2.13, 2.54 and 2.95 ns at 1 mV, 100 uV, 10 uV and 1 uV of input, a
 time constant of 176 ps.
 
@@ -254,14 +255,14 @@ clocks, which switch in every bit cycle.
 ![One conversion at ss](conversion_ss.png)
 
 DNL and INL come from the bit weights of the dac_weights bench (CDAC schematic with its
-drivers, extracted comparator as load) at tt, ss and ff. The model's spectrum is its 8192-point record at tt, with
-parameters from the blocks at tt. The transistor spectrum is the 128-point record of
-`make fft`: eight runs of the whole converter at tt (extracted core), each 16
-conversions of a -1 dBFS sine of 63 cycles in 128 samples (7.875 MHz), with input
-phases shifted by 16 samples and interleaved. The conversion waveforms are the first
-reported conversion of bench waveforms, 1/8 LSB above mid scale, at ss, -40 C, 1.71 V,
-extracted core. The commands are
-those of `make plots` and `make fft`.
+drivers, extracted comparator as load) at tt, ss and ff. The model's spectrum is its
+8192-point record at tt, with parameters from the blocks at tt. The transistor spectrum
+is the 128-point record of `make fft`: eight runs of the whole converter at tt
+(extracted core), each 16 conversions of a -1 dBFS sine of 63 cycles in 128 samples
+(7.875 MHz), with input phases shifted by 16 samples and interleaved. The conversion
+waveforms are the first reported conversion of bench waveforms, 1/8 LSB above mid
+scale, at ss, -40 C, 1.71 V, extracted core. The commands are those of `make plots`
+(on commit 1c7dcd9) and `make fft` (the run named in the README).
 
 ## Layout
 
