@@ -210,17 +210,23 @@ Control
 
 - With dp/dn constrained to arrive 45 ns after track falls, the first control had
   -1.12 ns of setup slack at the slow corner. Its whole share of the window is
-  46.875 - 45 = 1.875 ns, and clock to track alone took about 1.6 ns. Track now comes
-  from a register that resets to 0 through an inverter (the set-type register is about
-  0.25 ns slower), and the code register takes dp/dn straight from the pins on a clock
-  gated to the capture edge, with the forcing decoded behind it.
+  46.875 - 45 = 1.875 ns, and clock to track alone took about 1.6 ns. The code register
+  now takes dp/dn straight from the pins on a clock gated to the capture edge, with the
+  forcing decoded behind it. Track first came from a register that resets to 0 through
+  an inverter (the set-type register is about 0.25 ns slower), and now from a Gray-coded
+  phase counter through one gate, which saves a register on the 64 MHz clock.
 - In an intermediate version the conversion log of the transistor benches, which reads
   the code on the rising edge of eoc, logged the previous conversion's code. eoc is now
   assigned after the code in the same block.
 - The flow's port buffering picked a delay cell for track, which put 0.6 ns on a clock
-  that timing repair never resizes; the ports take buf_4. Left to itself, the clock tree
+  that timing repair never resizes; track takes buf_4. Left to itself, the clock tree
   balanced the clock gate's delay away and the slow setup slack fell to 0.03 ns, so the
   tree is built without insertion delay.
+- The first routed control drew 90.3 uW at tt (OpenSTA with the gate-level testbench's
+  activity), 35 uW of it in a tree of clkbuf_8 cells and dummy loads for six registers.
+  A tree of clkbuf_1 on clk alone, with the clock gate driving the code register
+  directly, and buf_1 on every port but track give 54.2 uW with every slack still
+  positive. Without input buffers the hold slack at the fast corner went negative.
 
 Records
 -------

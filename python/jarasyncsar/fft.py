@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jarasyncsar.fft_stimulus import CYCLES, RECORD, RUNS, SAMPLES, SCHEDULE, record_index  # noqa: E402
-from jarasyncsar.records import RecordError, emit, read_conversions, run_folder  # noqa: E402
+from jarasyncsar.records import RecordError, read_conversions, report, run_folder  # noqa: E402
 
 CODES = 256
 
@@ -172,23 +172,18 @@ def main(argv=None):
     whole.add_argument("--out", help="folder for record.txt and spectrum.txt")
     args = parser.parse_args(argv)
 
-    try:
+    def measure():
         if args.command == "run":
-            figures = run_figures(Path(args.folder) if args.folder else run_folder())
-        else:
-            runs = [read_run(folder) for folder in args.folders]
-            for folder, (label, _) in zip(args.folders, runs):
-                print(f"phase {label}: {folder}")
-            figures, record = judge(runs)
-            if args.out:
-                write_record(args.out, record)
-    except RecordError as error:
-        print(f"fft: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        emit(name, value)
-    return 0
+            return run_figures(Path(args.folder) if args.folder else run_folder())
+        runs = [read_run(folder) for folder in args.folders]
+        for folder, (label, _) in zip(args.folders, runs):
+            print(f"phase {label}: {folder}")
+        figures, record = judge(runs)
+        if args.out:
+            write_record(args.out, record)
+        return figures
 
+    return report("fft", measure)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -8,14 +8,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from jarasyncsar.fft import spectrum_figures  # noqa: E402
 from jarasyncsar.levels import Schedule, dc_levels_differential, level_codes  # noqa: E402
 from jarasyncsar.model_params import (ROOT, CircuitError, Corner, SimulationError, bench_conditions,  # noqa: E402
                                       deck_text, measure, run_deck, write_parameters)
-from jarasyncsar.records import RecordError, read_conversions  # noqa: E402
+from jarasyncsar.records import RecordError, emit, read_conversions  # noqa: E402
 
 MODEL = ROOT / "rtl" / "sar_adc_model.sv"
 
@@ -26,25 +25,6 @@ SINE_CYCLES = 4093
 SINE_AMPLITUDE = 10 ** (-1 / 20)  # differential peak, V, -1 dBFS of the nominal 2 Vpp
 RATE = Schedule(16)
 INPUT_STEP_NS = 0.0625  # input updates in track, a whole number in the window
-
-
-# SPECTRUM
-
-def spectrum_figures(codes, cycles):
-    """SNDR and SFDR (dB) of a coherent record with the sine in bin `cycles`; DC is left out."""
-    codes = np.asarray(codes, dtype=float)
-    points = codes.size
-    if points < 16 or not 0 < cycles < points / 2:
-        raise ValueError(f"{points} points cannot hold {cycles} cycles")
-    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    # one-sided power: every bin but DC and Nyquist stands for two
-    power[1:(points + 1) // 2] *= 2
-    power[0] = 0.0
-    signal = power[cycles]
-    rest = np.delete(power, cycles)
-    sndr = 10 * math.log10(signal / rest.sum()) if rest.sum() > 0 else math.inf
-    sfdr = 10 * math.log10(signal / rest.max()) if rest.max() > 0 else math.inf
-    return sndr, sfdr
 
 
 # MODEL RUNS
@@ -176,7 +156,8 @@ def sine_figures(conversions):
     """Figures of the sine record; a timed-out conversion makes both nan."""
     codes = [code for code, _ in conversions]
     timeouts = sum(timed_out for _, timed_out in conversions)
-    sndr, sfdr = spectrum_figures(codes, SINE_CYCLES)
+    spectrum = spectrum_figures(codes, SINE_CYCLES)
+    sndr, sfdr = spectrum["sndr_db"], spectrum["sfdr_db"]
     if timeouts:
         sndr, sfdr = math.nan, math.nan
     return {"conversions": len(codes), "timeouts": timeouts, "sndr_db": sndr, "sfdr_db": sfdr}
@@ -293,7 +274,7 @@ def main(argv=None):
         print(f"model_bench: {error}", file=sys.stderr)
         figures = {"parameters_missing": 1, **{name: math.nan for name in nan_figures}}
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        emit(name, value)
     return 0
 
 

@@ -4,9 +4,9 @@ import math
 
 import numpy as np
 
+from jarasyncsar.levels import LSB
 from jarasyncsar.records import RecordError, crossings
 
-LSB = 2.0 / 256  # V, nominal differential
 BITS = range(7, 0, -1)  # bits with a capacitor
 
 # STEP TIMES OF THE DECK

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from jarasyncsar import model_bench, model_params
+from jarasyncsar.fft import spectrum_figures
 from jarasyncsar.model_params import CircuitError, NAMES, dac_shares, fit_lag, read_parameters, trip_bracket, write_parameters
 from jarasyncsar.records import RecordError, Conversion
 
@@ -23,21 +24,22 @@ def test_sine_with_set_noise_gives_its_sndr():
     amplitude = 100.0
     for target in (40.0, 50.0):
         sigma = amplitude / math.sqrt(2) / 10 ** (target / 20)
-        sndr, _ = model_bench.spectrum_figures(sine(amplitude) + rng.normal(0, sigma, POINTS) + 128, CYCLES)
+        sndr = spectrum_figures(sine(amplitude) + rng.normal(0, sigma, POINTS) + 128, CYCLES)["sndr_db"]
         assert sndr == pytest.approx(target, abs=0.2)
 
 
 def test_harmonic_sets_sfdr_and_adds_to_distortion():
     n = np.arange(POINTS)
     third = 0.001 * 100.0 * np.sin(2 * np.pi * ((3 * CYCLES) % POINTS) * n / POINTS)
-    sndr, sfdr = model_bench.spectrum_figures(sine() + third, CYCLES)
+    result = spectrum_figures(sine() + third, CYCLES)
+    sndr, sfdr = result["sndr_db"], result["sfdr_db"]
     assert sfdr == pytest.approx(60.0, abs=0.01)
     assert sndr == pytest.approx(60.0, abs=0.01)
 
 
 def test_record_too_short_for_its_cycles_fails():
     with pytest.raises(ValueError):
-        model_bench.spectrum_figures(np.zeros(64), 40)
+        spectrum_figures(np.zeros(64), 40)
 
 
 # SAMPLER LAG
