@@ -41,8 +41,9 @@ window is forced (the first one to 1, the rest to 0) and timeout is raised.
 
 The figures below come from the sign-off runs that `.ci/run` made on a clean clone of
 commit 1c7dcd9 (`signoff run signoff/sar_core.toml` and `signoff run
-signoff/sar_adc.toml`, 8 cores). The commits after it change only documents, their
-plots and the scripts that type them. Both verdicts are `SIGNOFF PASS`. In every bench the comparator and the sequencer are
+signoff/sar_adc.toml`, 8 cores). The commits after it change documents, plots and
+the post scripts' shared code, and a clean-clone run of commit 4c97206 gave the same
+figures. Both verdicts are `SIGNOFF PASS`. In every bench the comparator and the sequencer are
 simulated as Magic extracts them from layout/core.tcl (capacitance only), and the
 sampler and the CDAC from their schematics, since only the core is drawn. "Extracted"
 marks such a run, "model" the real-number model with its parameters from block
@@ -202,9 +203,10 @@ error budget), `make stimulus` (regenerates the bench stimulus files), `make tes
 Times measured in that CI run on the 8-core machine, with one other simulation on it:
 the whole of `.ci/run` took 29.6 minutes (172 CPU-minutes), of which sar_core took
 under a minute, the sar_adc spec check 21.8 minutes and its four planted faults 6.4.
-The same on a clean clone of commit 26ff88a, alone on the machine, gave the same
-figures in 35.0 minutes (207 CPU-minutes; spec 25.9, faults 7.1), so a run lies near
-or somewhat over the 30 minutes that CI aims at.
+The same on clean clones of commits 26ff88a and 4c97206, alone on the machine, gave the
+same figures in 35.0 and 34.6 minutes (207 and 206 CPU-minutes; spec 25.9 and 24.8,
+faults 7.1 and 7.6), so a run lies near or somewhat over the 30 minutes that CI aims
+at.
 `make check` gives signoff two workers a core, so that the long whole-converter runs
 start early. A 32-conversion whole-converter run (dc_levels at tt, extracted core)
 takes 5.8 CPU-minutes (`signoff sim signoff/sar_adc.toml dc_levels --corner tt`,

@@ -68,7 +68,8 @@ the slow corner's other temperature name it.
 
 Every row of the specification and of the project, from the sign-off run that `.ci/run`
 made on a clean clone of commit 1c7dcd9 (`signoff run signoff/sar_adc.toml`; the table
-is typed by python/jarasyncsar/datasheet.py from that run's spec/values.csv). Min and max
+is typed by python/jarasyncsar/datasheet.py from that run's spec/values.csv; a
+clean-clone run of commit 4c97206 gave the same values). Min and max
 are over the corners or samples in the Conditions column, and Typ is the tt value. The
 control's rows come from one run each, with no corner.
 
