@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all setup rtl layout pictures tables budget stimulus stimulus-check test run signoff check clean crossings control flow fft plots
+.PHONY: all setup rtl layout pictures tables budget stimulus stimulus-check test run signoff check clean crossings control flow fft plots energy
 
 all: rtl
 
@@ -90,6 +90,13 @@ fft: rtl layout
 	signoff sim $(CONFIG) fft_record --corner tt --at phase=0,1,2,3,4,5,6,7 -j $(FFT_JOBS) --out $(BUILD)/fft/runs; status=$$?; \
 	$(PYTHON) python/jarasyncsar/fft.py record $(BUILD)/fft/runs/spec/fft_record/tt_phase_* --out $(BUILD)/fft > $(BUILD)/fft/figures.txt; record=$$?; \
 	cat $(BUILD)/fft/figures.txt; exit $$(( status || record ))
+
+# SWITCHED-CAPACITANCE COUNT
+# Each net of the extracted comparator and sequencer, its capacitance times its swings
+# in the metered whole converter at tt, grouped and set beside each block's supply power.
+energy: rtl layout
+	signoff sim $(CONFIG) energy --corner tt --out $(BUILD)/energy
+	@cat $(BUILD)/energy/spec/energy/tt/energy_table.txt
 
 # DATASHEET PLOTS
 # Small PNGs in doc/, each from the runs named below: dac_weights at tt, ss and ff and

@@ -109,3 +109,44 @@ def report(name, measure):
     for figure, value in figures.items():
         emit(figure, value)
     return 0
+
+
+def read_raw(path, names):
+    """Vectors of an ngspice binary raw file of one real plot, as (time, {name: values})."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no raw file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise RecordError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("latin-1").splitlines()
+    fields = {}
+    variables = []
+    for index, line in enumerate(header):
+        if line.startswith("Variables:"):
+            variables = [row.split()[1].lower() for row in header[index + 1:] if row.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise RecordError(f"{path}: no variable or point count") from None
+    if "complex" in fields.get("Flags", "") or len(variables) != count or variables[0] != "time":
+        raise RecordError(f"{path}: not a real transient plot of {count} vectors")
+    try:
+        values = np.frombuffer(data, dtype="<f8", count=count * points, offset=marker + len("Binary:\n"))
+    except ValueError:
+        raise RecordError(f"{path}: shorter than {points} points of {count} vectors") from None
+    values = values.reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise RecordError(f"{path}: holds values that are not numbers")
+    time = values[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise RecordError(f"{path}: time runs backwards")
+    column = {name: index for index, name in enumerate(variables)}
+    missing = [name for name in names if name.lower() not in column]
+    if missing:
+        raise RecordError(f"{path}: lacks {', '.join(missing[:5])}")
+    return time, {name: values[:, column[name.lower()]] for name in names}
