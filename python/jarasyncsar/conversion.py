@@ -43,6 +43,7 @@ def judge(time, waves, conversions, schedule, vdd):
     reported = {schedule.conversion_at(conversion.closed_ns) for conversion in conversions}
     timeouts = sum(conversion.timeout for conversion in conversions)
     times, early, unfinished = [], 0, 0
+    sign_cycles, bit_cycles, last_cycles = [], [], []
     for fall in falls:
         conversion = schedule.conversion_at(fall * 1e9)
         if conversion is None or conversion not in reported:
@@ -55,6 +56,13 @@ def judge(time, waves, conversions, schedule, vdd):
             continue
         times.append((done - fall) * 1e9)
         clock = first_after(clocks, fall, stop)
+        # the sign cycle runs from track falling to the clkc rise of bit 6, and each bit
+        # cycle from one clkc rise to the next; the last ends at done
+        rising = clocks[(clocks > fall) & (clocks < done)]
+        if rising.size == 8:
+            sign_cycles.append((rising[1] - fall) * 1e9)
+            bit_cycles.append(float(np.diff(rising[1:]).max()) * 1e9)
+            last_cycles.append((done - rising[-1]) * 1e9)
         off = max(switch_off(time, waves[gate], waves[source], waves[top], fall, stop)
                   for gate, source, top in (("gatep", "vinp", "topp"), ("gaten", "vinn", "topn")))
         if math.isnan(clock) or math.isnan(off) or clock <= off:
@@ -67,6 +75,9 @@ def judge(time, waves, conversions, schedule, vdd):
         "unfinished": unfinished,
         "clkc_before_switch_off": early,
         "time_ns": max(times) if fair else math.nan,
+        "sign_cycle_ns": max(sign_cycles) if fair and len(sign_cycles) == len(times) else math.nan,
+        "bit_cycle_ns": max(bit_cycles) if fair and len(bit_cycles) == len(times) else math.nan,
+        "last_cycle_ns": max(last_cycles) if fair and len(last_cycles) == len(times) else math.nan,
     }
 
 

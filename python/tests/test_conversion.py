@@ -15,8 +15,11 @@ def ramp(time, start, high, low=0.0, width=0.1e-9):
     return low + (high - low) * np.clip((time - start) / width, 0, 1)
 
 
-def waveforms(conversion_ns, clock_delay_ns=0.5, gate_off_ns=0.2, stall=None):
-    """Synthetic track, done, clkc and sampler gates for every conversion of the schedule."""
+def waveforms(conversion_ns, clock_delay_ns=0.5, gate_off_ns=0.2, stall=None, cycles_ns=None):
+    """Synthetic track, done, clkc and sampler gates for every conversion of the schedule.
+
+    cycles_ns, one list of seven a conversion, places the clkc rises of bits 6 to 0 after the first.
+    """
     time = np.arange(0, SCHEDULE.end_ns(7) * 1e-9, STEP)
     track = np.full_like(time, VDD)
     done = np.zeros_like(time)
@@ -28,7 +31,11 @@ def waveforms(conversion_ns, clock_delay_ns=0.5, gate_off_ns=0.2, stall=None):
         inside = (time >= fall) & (time < rise)
         track[inside] = 0
         gate[(time >= fall + gate_off_ns * 1e-9) & (time < rise)] = 0
-        clkc[(time >= fall + clock_delay_ns * 1e-9) & (time < fall + clock_delay_ns * 1e-9 + 1e-9)] = VDD
+        starts = [clock_delay_ns]
+        for cycle in (cycles_ns[index] if cycles_ns else []):
+            starts.append(starts[-1] + cycle)
+        for start in starts:
+            clkc[(time >= fall + start * 1e-9) & (time < fall + start * 1e-9 + 1e-9)] = VDD
         if index != stall:
             done[(time >= fall + conversion_ns[index] * 1e-9) & (time < rise)] = VDD
     flat = np.full_like(time, 0.9)
@@ -70,3 +77,21 @@ def test_stalled_conversion_fails():
     result = judge(time, waves, log(timeouts={3}), SCHEDULE, VDD)
     assert result["unfinished"] == 1 and result["timeouts"] == 1
     assert math.isnan(result["time_ns"])
+
+
+def test_cycles_are_split_at_the_clkc_rises():
+    cycles = [[4.0, 3.0, 3.0, 3.0, 3.0, 3.0, 3.0]] * 7
+    cycles[2] = [4.0, 3.0, 3.0, 3.6, 3.0, 3.0, 3.0]
+    cycles[5] = [4.5, 3.0, 3.0, 3.0, 3.0, 3.0, 3.0]
+    time, waves = waveforms([0.5 + sum(row) + 2.0 for row in cycles], cycles_ns=cycles)
+    result = judge(time, waves, log(), SCHEDULE, VDD)
+    assert abs(result["sign_cycle_ns"] - 5.0) < 0.1
+    assert abs(result["bit_cycle_ns"] - 3.6) < 0.1
+    assert abs(result["last_cycle_ns"] - 2.0) < 0.1
+
+
+def test_missing_clkc_rise_leaves_no_split():
+    time, waves = waveforms([22] * 7)
+    result = judge(time, waves, log(), SCHEDULE, VDD)
+    assert abs(result["time_ns"] - 22) < 0.1
+    assert math.isnan(result["sign_cycle_ns"]) and math.isnan(result["bit_cycle_ns"])
