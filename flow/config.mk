@@ -23,17 +23,23 @@ export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.5
 
 # PORTS
-# Every port gets the smallest buffer, where the port buffering by itself picks a delay
-# cell. The buffers on dp/dn are part of their hold margin: without them the hold check
-# of the code register fails at the fast corner. Track drives the samplers and is a clock
-# that timing repair never resizes, so its buffer is widened to buf_4 after placement.
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_1
+# Every output gets the smallest buffer, where the port buffering by itself picks a
+# delay cell. The inputs have none, since dp/dn keep their hold margin without them and
+# each buffer costs about 0.2 uW. Track drives the samplers and is a clock that timing
+# repair never resizes, so its buffer is widened to buf_2 after placement.
+export BUFFER_PORTS_ARGS = -outputs -buffer_cell sky130_fd_sc_hd__buf_1
 export POST_GLOBAL_PLACE_TCL = $(PROJECT_ROOT)/flow/ports.tcl
+
+# DELAY CELLS
+# The delay cells on dn[7:1] are kept through timing repair (flow/keep.tcl).
+export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep.tcl
 
 # CLOCK TREE
 # The tree is built on clk alone, of the smallest clock buffer and without dummy loads,
-# for its five sinks. The clock gate drives the sixteen code registers itself. Its delay
-# is left in, not balanced against the other registers, because it is margin for the
-# conversion result that reaches the register less than 1.9 ns before the capture edge.
+# for its three sinks, and flow/clock.tcl then takes out the level of leaf buffers that
+# CTS adds below the root. The clock gates drive the code registers themselves. Their
+# delay is left in, not balanced against the other registers, because it is margin for
+# the conversion result that reaches the register less than 1.9 ns before the capture edge.
 export CTS_ARGS = -clk_nets clk -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
   -root_buf sky130_fd_sc_hd__clkbuf_1 -buf_list sky130_fd_sc_hd__clkbuf_1 -dont_use_dummy_load
+export POST_CTS_TCL = $(PROJECT_ROOT)/flow/clock.tcl

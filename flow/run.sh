@@ -91,6 +91,27 @@ report_power -instances [get_cells *] -digits 3
 EOF
 grep -Eq "^Annotated [1-9][0-9]* pin activities" "$log" \
   || { echo "flow: no activity read from the VCD, see $log" >&2; exit 1; }
-total=$(awk '$1 == "Total" && NF == 6 { print $5; exit }' "$log")
-python3 -c 'import sys; print(f"power_uw = {float(sys.argv[1]) * 1e6:.1f}")' "$total" 2> /dev/null \
-  || { echo "flow: no total power in $log" >&2; exit 1; }
+
+# Groups by instance: the clock network (clock buffers and the two clock gates), the
+# registers, the port buffers (inputN and outputN, the track driver among them) and the
+# rest of the logic.
+python3 - "$log" <<'PYTHON' || { echo "flow: power groups not read from $log" >&2; exit 1; }
+import re, sys
+patterns = (("clock", r"clkbuf_.*|.*_gate"), ("registers", r".*\$_DFF\w*_"),
+            ("ports", r"(input|output)\d+"), ("logic", r".*"))
+groups, total = {name: 0.0 for name, _ in patterns}, None
+for line in open(sys.argv[1]):
+    fields = line.split()
+    if len(fields) == 6 and fields[0] == "Total":
+        total = float(fields[4])
+    elif len(fields) == 5 and re.fullmatch(r"[-+.e0-9]+", fields[3]):
+        name = next(name for name, pattern in patterns if re.fullmatch(pattern, fields[4]))
+        groups[name] += float(fields[3])
+if total is None or sum(groups.values()) == 0:
+    sys.exit("no total or instance power")
+if abs(sum(groups.values()) - total) > 0.01 * total:
+    sys.exit(f"instances add up to {sum(groups.values()):.3e} W against a total of {total:.3e} W")
+for name, watts in groups.items():
+    print(f"power_{name}_uw = {watts * 1e6:.1f}")
+print(f"power_uw = {total * 1e6:.1f}")
+PYTHON

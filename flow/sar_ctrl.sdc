@@ -11,6 +11,11 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # output delay of its own.
 create_generated_clock -name track -source [get_ports clk] -edges {1 3 9} [get_ports track]
 
+# The top phase bit rises two edges after track falls and falls at the edge that starts
+# the next track window, where it clocks the register that marks the first conversion.
+create_generated_clock -name phase_top -source [get_ports clk] -edges {5 9 13} \
+  [get_pins {phase\[1\]$_DFF_PN0_/Q}]
+
 # DERATES
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
