@@ -227,6 +227,31 @@ Control
   A tree of clkbuf_1 on clk alone, with the clock gate driving the code register
   directly, and buf_1 on every port but track give 54.2 uW with every slack still
   positive. Without input buffers the hold slack at the fast corner went negative.
+- That 54.2 uW split as clock network 12.7, registers 29.1, port buffers 9.4 and logic
+  2.9 uW. Two registers on the 64 MHz clock only marked the first conversion (started)
+  and delayed eoc (6.1 uW), and CTS put two leaf clkbuf_1 under the root for five sinks
+  whatever the clustering options (7.9 uW for the three). eoc is now track gated by a
+  flag that the capture clock sets once, started is clocked by the fall of phase[1], and
+  flow/clock.tcl moves the leaves' sinks onto the root net and deletes them (45.6 uW).
+  ``remove_buffers`` with a list of names removed all 35 buffers of the design in this
+  OpenROAD, port buffers included, so the script edits the database instead.
+- With the clock tree shorter the inputs keep their hold margin unbuffered (0.063 ns at
+  the fast corner), which gave 42.0 uW.
+- Clocking the code register by the fall of phase[1] instead of the clock gate gave
+  40.0 uW but -0.20 ns of hold slack at the slow corner. The phase[1] net carried twenty
+  loads with a 0.54 ns slew, where the negative-edge register needs 0.31 ns of hold, and
+  track rises only one gate after it. We kept the clock gate.
+- Since the bits resolve from the top, dn[7:1] are only needed when bit 0 is
+  unresolved. A second clock gate on clk with that enable from the pins had -0.18 ns of
+  setup slack at the slow corner, since the enable meets the gate's setup one gate
+  after the pins. Clocked by the capture clock instead, it gave 36.2 uW with -0.07 ns of
+  hold at the fast corner on dn[7:1], whose clock now comes through two gates. Track on
+  buf_2 left -0.024 ns. A delay cell on each of dn[7:1] fixes it, but timing repair took
+  them out as buffers until flow/keep.tcl marked them.
+- The control now draws 38.2 uW at tt (clock network 8.3, registers 17.9, port buffers
+  5.6, logic 6.4 uW, of which 2.6 in the delay cells), with slacks of 0.601 and 0.540 ns
+  (setup and hold, slow) and 1.414 and 0.116 ns (fast), from ``signoff sim
+  signoff/sar_adc.toml control_flow`` on the routed netlist of commit 003bcd4.
 
 Records
 -------
