@@ -185,8 +185,8 @@ proc cmp_port {name layer index x0 y0 x1 y1} {
 # Track heights in each channel, bottom to top. Twin nets of the two halves share
 # a height, so their wires are mirror images. The pair's drains and the latch
 # sources share channel c2, and the latch gates of both rows meet in c3.
-set cmp_track(c1) {clkc 1.0 vss 1.5 inp 2.0 inn 2.5}
-set cmp_track(c2) {vss< 5.15 vss> 5.15 dip< 5.15 din> 5.15 din< 5.65 dip> 5.65 tail 6.3 latchp 7.05 latchn 7.05}
+set cmp_track(c1) {clkc 0.94 vss 1.4 inp 1.86 inn 2.32}
+set cmp_track(c2) {tail 5.15 vss< 5.8 vss> 5.8 dip< 5.8 din> 5.8 din< 6.3 dip> 6.3 latchp 7.05 latchn 7.05}
 set cmp_track(c3) {latchp 10.45 clkc 11.0 latchn 11.55}
 set cmp_track(c4) {dip 14.5 din 14.5 latchp 15.0 latchn 15.0 vdd 15.5 rdpa 16.0 rdpb 16.5 ready 17.0}
 set cmp_track(c5) {midp 20.62 midn 20.62 latchp 21.22 latchn 21.22 skewp 21.22 skewn 21.22 outp 21.72 outn 21.72}
@@ -202,54 +202,53 @@ set cmp_row(pbuffer) {17.5 up c5 c4}
 set cmp_row(nbuffer) {23.695 down c5 c6}
 
 # INPUT PAIR AND TAIL
-# Four 1.25 um fingers a side in the order A B B A B A A B, common-centroid and a
-# mirror image of each other, with a shorted dummy at each end and the tail
-# fingers beyond. Neighbouring fingers put like terminals side by side, so that
-# no drain stub runs between two tail stubs.
+# Two 2 um fingers a side in the order A B B A, common-centroid and a mirror image
+# of each other, with a shorted dummy at each end and the tail fingers beyond.
+# Neighbouring fingers put like terminals side by side, so that no drain stub runs
+# between two tail stubs.
 set finger 0
-foreach {x gate left right} {-4.75 vss tail tail -3.75 inp dip tail -2.75 inn tail din -1.75 inn din tail
-                             -0.75 inp tail dip 0.75 inn din tail 1.75 inp tail dip 2.75 inp dip tail
-                             3.75 inn tail din 4.75 vss tail tail} {
-    cmp_device xpair_$finger n 1.25 0.15 $x pair $gate $left $right
+foreach {x gate left right} {-2.75 vss tail tail -1.75 inp tail dip -0.75 inn din tail
+                             0.75 inn tail din 1.75 inp dip tail 2.75 vss tail tail} {
+    cmp_device xpair_$finger n 2 0.15 $x pair $gate $left $right
     incr finger
 }
-cmp_device xtail_0 n 2 0.15 -5.75 pair clkc vss tail
-cmp_device xtail_1 n 2 0.15 5.75 pair clkc tail vss
+cmp_device xtail_0 n 2 0.15 -3.75 pair clkc vss tail
+cmp_device xtail_1 n 2 0.15 3.75 pair clkc tail vss
 foreach net {inp inn} {
-    cmp_reach c1 $net -3.75
-    cmp_reach c1 $net 3.75
+    cmp_reach c1 $net -1.75
+    cmp_reach c1 $net 1.75
 }
 
 # The drain tracks change height at the centre line, so that dip on the left is
 # the mirror image of din on the right. dip crosses on metal1, din on metal3.
-paint_um metal1 -0.23 4.99 0.03 5.81
-cmp_via via1 -0.1 5.15
-cmp_via via1 -0.1 5.65
+paint_um metal1 -0.23 5.64 0.03 6.46
+cmp_via via1 -0.1 5.8
+cmp_via via1 -0.1 6.3
 cmp_reach c2 dip< -0.1
 cmp_reach c2 dip> -0.1
-cmp_via via2 -0.75 5.65
-cmp_via via2 0.6 5.15
-paint_um metal3 -0.93 4.97 -0.57 5.83
-paint_um metal3 -0.93 4.97 0.78 5.33
+cmp_via via2 -0.75 6.3
+cmp_via via2 0.6 5.8
+paint_um metal3 -0.93 5.62 -0.57 6.48
+paint_um metal3 -0.93 5.62 0.78 5.98
 cmp_reach c2 din< -0.75
 cmp_reach c2 din> 0.6
 
 # LATCH AND PRECHARGE
 # Each latch gate is one metal1 column from the NMOS to the PMOS above it.
-cmp_device xlatnp n 1.5 0.15 -0.75 nlatch latchn latchp dip
-cmp_device xlatnn n 1.5 0.15 0.75 nlatch latchp din latchn
-cmp_device xlatpp p 1.5 0.15 -0.75 platch latchn latchp vdd
-cmp_device xlatpn p 1.5 0.15 0.75 platch latchp vdd latchn
+cmp_device xlatnp n 1 0.15 -0.75 nlatch latchn latchp dip
+cmp_device xlatnn n 1 0.15 0.75 nlatch latchp din latchn
+cmp_device xlatpp p 1 0.15 -0.75 platch latchn latchp vdd
+cmp_device xlatpn p 1 0.15 0.75 platch latchp vdd latchn
 cmp_device xrstp p 0.84 0.15 -1.75 platch clkc vdd latchp
 cmp_device xrstn p 0.84 0.15 1.75 platch clkc latchn vdd
-cmp_device xrsdp p 0.84 0.15 -2.75 platch clkc vdd dip
-cmp_device xrsdn p 0.84 0.15 2.75 platch clkc din vdd
+cmp_device xrsdp p 0.42 0.15 -2.75 platch clkc vdd dip
+cmp_device xrsdn p 0.42 0.15 2.75 platch clkc din vdd
 
 # OUTPUT BUFFERS
 # The drains of each stage face outwards, towards the gate of the next, and keep
 # away from their own gate, with which they would couple as a Miller capacitance.
 foreach side {p n} sign {-1 1} latch {latchp latchn} skew {skewp skewn} mid {midp midn} out {outp outn} {
-    cmp_inverter xsk$side [expr {$sign * 2.7}] $sign 0.85 $latch $skew 1.2 0.15 0.84 0.5
+    cmp_inverter xsk$side [expr {$sign * 2.7}] $sign 0.85 $latch $skew 1.2 0.15 0.55 0.35
     cmp_inverter xmid$side [expr {$sign * 4.2}] $sign 0.7 $skew $mid 0.84 0.15 1 0.15
     cmp_inverter xout$side [expr {$sign * 5.5}] $sign 0.405 $mid $out 1 0.15 2 0.15
 }
@@ -301,16 +300,16 @@ cmp_tap nsubdiff nsubdiffcont 6.25 12.8 6.55 19.75
 paint_um nwell -6.8 12.0 6.8 20.35
 
 # PORTS AND PROBES
-cmp_port inp metal2 1 -4.0 1.84 -3.6 2.16
-cmp_port inn metal2 2 3.6 2.34 4.0 2.66
-cmp_port clkc metal2 3 -0.4 0.84 0.4 1.16
+cmp_port inp metal2 1 -2.0 1.7 -1.6 2.02
+cmp_port inn metal2 2 1.6 2.16 2.0 2.48
+cmp_port clkc metal2 3 -0.4 0.78 0.4 1.1
 cmp_port outp metal2 4 -5.7 21.56 -5.3 21.88
 cmp_port outn metal2 5 5.3 21.56 5.7 21.88
 cmp_port ready metal3 6 -0.18 18.5 0.18 19.5
 cmp_port vdd metal1 7 -6.55 16.5 -6.25 17.5
 cmp_port vss metal1 8 -7.4 10.0 -7.0 11.0
 foreach {net x0 y0 x1 y1} {latchp -0.4 10.29 -0.2 10.61 latchn 0.2 11.39 0.4 11.71
-                           dip -3.0 4.99 -2.8 5.31 din 2.8 4.99 3.0 5.31} {
+                           dip -2.3 5.64 -2.1 5.96 din 2.1 5.64 2.3 5.96} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     label $net c metal2
 }
