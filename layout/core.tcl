@@ -184,7 +184,8 @@ proc cmp_port {name layer index x0 y0 x1 y1} {
 # CHANNELS AND ROWS
 # Track heights in each channel, bottom to top. Twin nets of the two halves share
 # a height, so their wires are mirror images. The pair's drains and the latch
-# sources share channel c2, and the latch gates of both rows meet in c3.
+# sources share channel c2, and the latch gates of both rows meet in c3. The gate
+# tracks of c1 sit low enough to clear the source and drain metal of 2 um fingers.
 set cmp_track(c1) {clkc 0.94 vss 1.4 inp 1.86 inn 2.32}
 set cmp_track(c2) {tail 5.15 vss< 5.8 vss> 5.8 dip< 5.8 din> 5.8 din< 6.3 dip> 6.3 latchp 7.05 latchn 7.05}
 set cmp_track(c3) {latchp 10.45 clkc 11.0 latchn 11.55}
@@ -202,10 +203,11 @@ set cmp_row(pbuffer) {17.5 up c5 c4}
 set cmp_row(nbuffer) {23.695 down c5 c6}
 
 # INPUT PAIR AND TAIL
-# Two 2 um fingers a side in the order A B B A, common-centroid and a mirror image
-# of each other, with a shorted dummy at each end and the tail fingers beyond.
-# Neighbouring fingers put like terminals side by side, so that no drain stub runs
-# between two tail stubs.
+# Two 2 um fingers a side in the order A B B A, common-centroid and the halves a
+# mirror image of each other, with a shorted dummy at each end and the tail fingers
+# beyond. The inner fingers turn their tail terminals to the centre line, where the
+# latch sources come down at the same x. The tail track lies below the drain tracks,
+# so those stubs stay apart in height.
 set finger 0
 foreach {x gate left right} {-2.75 vss tail tail -1.75 inp tail dip -0.75 inn din tail
                              0.75 inn tail din 1.75 inp dip tail 2.75 vss tail tail} {
