@@ -3,8 +3,8 @@
 * INPUT PAIR AND TAIL
 * Each side is two 2 um fingers, one instance a finger as drawn. The kit scales each
 * device's Vth mismatch up for narrow and small devices, so four 1.25 um fingers had
-* 1.4 times the offset of one 5 um device. 4 um a side at 0.15 um gives 0.64 mV rms
-* of comparator noise at 105 C, with the wiring of the drawn cell (noise bench).
+* about 1.45 times the Vth spread of one 5 um device. 4 um a side at 0.15 um gives
+* 0.64 mV rms of comparator noise at 105 C with the drawn wiring (noise bench).
 xtail1 tail clkc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 tail clkc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinp1 dip inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
