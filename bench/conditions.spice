@@ -1,7 +1,8 @@
 * REFERENCES AND COMMON MODE
 * The span is set for 2 Vpp full scale at the cap-low corner, where the top-plate
-* parasitic is the largest share of the array: span = 1 V * (1 + Cp/Ctot).
-.param vcm_v=0.9 span=1.035
+* parasitic is the largest share of the array: span = 1 V * (1 + Cp/Ctot). With the
+* 27 fF budget a side, Cp/Ctot is 4.9 % there.
+.param vcm_v=0.9 span=1.05
 .param vrefp_v={vcm_v + span/2} vrefn_v={vcm_v - span/2}
 
 .subckt bench_references vrefp vrefn vcm vss

@@ -14,8 +14,8 @@ xdac topp topn dp7 dp6 dp5 dp4 dp3 dp2 dp1 dn7 dn6 dn5 dn4 dn3 dn2 dn1
 xcomp topp topn clkc outp outn ready vdd_comparator vss sar_comparator
 xseq track ready outp outn clkc dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 done vdd_sequencer vss sar_sequencer
-cwtopp topp vss 3f
-cwtopn topn vss 3f
+cwtopp topp vss 5.5f
+cwtopn topn vss 5.5f
 cwtrack track vss 15f
 cwclkc clkc vss 4f
 cwoutp outp vss 3f

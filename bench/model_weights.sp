@@ -13,7 +13,8 @@ xrefs vrefp vrefn vcm vss bench_references
 * TOP-PLATE PRESET
 * The two samplers set both top plates to vcm in one track window from 1 ns to 6 ns and
 * then stay open, so the top plates carry their switch junctions as in the converter.
-* The top netlist's wire estimate is added beside them.
+* The top netlist's wire estimate is added beside them, which brings each top plate to
+* the 27 fF budget.
 vtrack track_s vss pwl(0 0 0.95n 0 1.05n {vdd} 5.95n {vdd} 6.05n 0)
 xbuf_track track_s track vdd vss bench_buffer
 vsrcp srcp vss {vcm_v}
@@ -22,8 +23,8 @@ rsrcp srcp vinp 100
 rsrcn srcn vinn 100
 xsamplerp vinp topp track vdd vss sar_sampler
 xsamplern vinn topn track vdd vss sar_sampler
-cwtopp topp vss 3f
-cwtopn topn vss 3f
+cwtopp topp vss 5.5f
+cwtopn topn vss 5.5f
 
 * BIT STEPS
 * Bit k goes to its reference (dp high) for 4 ns from 8 ns + (7 - k) * 8 ns, the others at vcm.

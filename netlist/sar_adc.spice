@@ -19,11 +19,12 @@ xseq track ready outp outn clkc dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 done vdd vss sar_sequencer
 
 * WIRE LOADS
-* Estimates at 0.1 fF/um of metal2/metal3 over a core about 150 um on a side. The top
-* plates carry only the short sampler and comparator stubs here, since sar_cdac holds
-* its own array routing, and both sides get the same load.
-cwtopp topp vss 3f
-cwtopn topn vss 3f
+* Estimates at 0.1 fF/um of metal2/metal3 over a core about 150 um on a side. sar_cdac
+* holds its own array routing, and each top plate gets the rest of the 27 fF budget here
+* (24.5 fF of samplers, array and comparator input at ff), so full scale is set at the
+* parasitic that the drawn macro may have. Both sides get the same load.
+cwtopp topp vss 5.5f
+cwtopn topn vss 5.5f
 cwtrack track vss 15f
 cwclkc clkc vss 4f
 cwoutp outp vss 3f

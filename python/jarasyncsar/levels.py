@@ -118,11 +118,16 @@ def conversion_differential():
 
 STARTUP_CODES = (36, 220)
 STARTUP_REPORTED = 8
+# Two settled conversions after the start-up ones measure the run's gain. At the
+# highest gain accepted (1.2) these middles still land inside the code range.
+STARTUP_GAIN_CODES = (22, 233)
 
 
 def startup_differential():
-    """Alternating middles of codes 36 and 220; the unreported first conversion takes 220."""
-    return [code_middle(STARTUP_CODES[(conversion + 1) % 2]) for conversion in range(STARTUP_REPORTED + 1)]
+    """Alternating middles of codes 36 and 220, the unreported first conversion taking 220,
+    then the middles of the two gain codes."""
+    alternating = [code_middle(STARTUP_CODES[(conversion + 1) % 2]) for conversion in range(STARTUP_REPORTED + 1)]
+    return alternating + [code_middle(code) for code in STARTUP_GAIN_CODES]
 
 
 POWER_REPORTED = 8

@@ -10,19 +10,27 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from jarasyncsar.levels import SCHEDULES, STARTUP_CODES, STARTUP_REPORTED  # noqa: E402
+from jarasyncsar.dc_levels import GAIN_RANGE  # noqa: E402
+from jarasyncsar.levels import SCHEDULES, STARTUP_CODES, STARTUP_GAIN_CODES, STARTUP_REPORTED  # noqa: E402
 from jarasyncsar.records import RecordError, read_conversions, read_waveforms, report, run_folder  # noqa: E402
 
 RAILS = [f"{rail}{bit}" for rail in ("dp", "dn") for bit in range(7, -1, -1)]
 SPREAD = STARTUP_CODES[1] - STARTUP_CODES[0]
+SPREAD_WINDOW = 2  # codes
 
 
 def judge(conversions, schedule):
-    """Conversion n (1..8) is bad if missing, timed out, or more than 1 LSB from conversion 7 or 8 at its level."""
+    """Conversion n (1..8) is bad if missing, timed out, or more than 1 LSB from conversion 7 or 8 at its level.
+
+    The run is a fair test only if conversions 7 and 8 lie SPREAD times the run's gain
+    apart, within two codes. Conversions 9 and 10, at the gain codes, give that gain; it
+    must lie in the range that dc_levels accepts, so a converter that reads the same
+    code at every level cannot pass.
+    """
     codes = {}
     for conversion in conversions:
         index = schedule.conversion_at(conversion.closed_ns)
-        if index is not None and 1 <= index <= STARTUP_REPORTED:
+        if index is not None and 1 <= index <= STARTUP_REPORTED + len(STARTUP_GAIN_CODES):
             codes[index] = conversion
     bad = 0
     references = {}
@@ -34,12 +42,22 @@ def judge(conversions, schedule):
         reference = references.get(index % 2)
         if conversion is None or conversion.timeout or reference is None or abs(conversion.code - reference) > 1:
             bad += 1
-    spread = abs(references[1] - references[0]) if len(references) == 2 else math.nan
-    fair = not math.isnan(spread) and abs(spread - SPREAD) <= 2
+
+    # odd conversions take the lower level, even ones the upper
+    spread = references[0] - references[1] if len(references) == 2 else math.nan
+    ends = [codes.get(STARTUP_REPORTED + 1 + index) for index in range(len(STARTUP_GAIN_CODES))]
+    gain = math.nan
+    if all(end is not None and not end.timeout for end in ends):
+        gain = (ends[1].code - ends[0].code) / (STARTUP_GAIN_CODES[1] - STARTUP_GAIN_CODES[0])
+    expected = SPREAD * gain
+    fair = (GAIN_RANGE[0] <= gain <= GAIN_RANGE[1] and not math.isnan(spread)
+            and abs(spread - expected) <= SPREAD_WINDOW)
     return {
         "reported": len(codes),
         "timeouts": sum(conversion.timeout for conversion in codes.values()),
+        "gain": gain,
         "reference_spread": spread,
+        "expected_spread": expected,
         "bad_conversions": bad if fair else math.nan,
     }
 

@@ -49,6 +49,14 @@ def test_gain_and_offset_are_fitted_out():
     assert result["max_error_lsb"] < 1
 
 
+def test_short_full_scale_clips_the_end_levels():
+    # At 1.973 Vpp the levels at the middles of codes 0 and 255 clip, so the endpoint fit
+    # keeps the gain and the outer levels read two codes outward.
+    result = judge(record(ideal_codes(gain=2 / 1.973)), SCHEDULE)
+    assert result["conversions"] == 32
+    assert result["max_error_lsb"] == 2
+
+
 def test_stuck_record_fails():
     result = judge(record([127] * 32), SCHEDULE)
     assert math.isnan(result["max_error_lsb"])

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from jarasyncsar.levels import SCHEDULES
+from jarasyncsar.levels import SCHEDULES, STARTUP_CODES, STARTUP_GAIN_CODES, code_middle
 from jarasyncsar.records import Conversion, RecordError
 from jarasyncsar.startup import RAILS, judge, rails_in_reset
 
@@ -14,7 +14,13 @@ def record(codes, timeouts=()):
     return [Conversion(SCHEDULE.close_ns(index + 1), code, index + 1 in timeouts) for index, code in enumerate(codes)]
 
 
-GOOD = [36, 220] * 4
+ENDS = list(STARTUP_GAIN_CODES)
+GOOD = [36, 220] * 4 + ENDS
+
+
+def quantized(codes, gain, offset=0.0):
+    """Codes of an ideal quantizer of the given gain and offset (LSB) at the middles of codes."""
+    return [min(255, max(0, math.floor((code - 127.5) * gain + 128 + offset))) for code in codes]
 
 
 def test_good_start_has_no_bad_conversion():
@@ -45,14 +51,62 @@ def test_missing_conversion_is_bad():
 
 def test_dead_sampler_fails_the_run():
     # a sampler that never tracks gives the same stale code at every conversion
-    result = judge(record([128] * 8), SCHEDULE)
+    result = judge(record([128] * 10), SCHEDULE)
     assert result["reference_spread"] == 0
+    assert result["gain"] == 0
     assert math.isnan(result["bad_conversions"])
 
 
-@pytest.mark.parametrize("codes", [[36, 216] * 4, [216, 36] * 4])
+@pytest.mark.parametrize("codes", [[36, 216] * 4, [216, 36] * 4, [36, 223] * 4])
 def test_spread_outside_two_codes_fails_in_either_order(codes):
-    assert math.isnan(judge(record(codes), SCHEDULE)["bad_conversions"])
+    assert math.isnan(judge(record(codes + ENDS), SCHEDULE)["bad_conversions"])
+
+
+@pytest.mark.parametrize("gain", [0.82, 0.9, 0.977, 0.983, 1.0, 1.03, 1.1, 1.18])
+@pytest.mark.parametrize("offset", [-0.7, -0.2, 0.0, 0.45, 0.9])
+def test_ideal_quantizer_of_any_accepted_gain_passes(gain, offset):
+    levels = quantized(STARTUP_CODES, gain, offset) * 4 + quantized(STARTUP_GAIN_CODES, gain, offset)
+    result = judge(record(levels), SCHEDULE)
+    assert result["bad_conversions"] == 0
+    assert result["gain"] == pytest.approx(gain, abs=0.01)
+
+
+def test_spread_follows_the_measured_gain():
+    # at a full scale of 2.035 Vpp the two levels come out outside 184 +- 2 codes
+    codes = quantized(STARTUP_CODES, 2 / 2.035) * 4 + quantized(STARTUP_GAIN_CODES, 2 / 2.035)
+    result = judge(record(codes), SCHEDULE)
+    assert result["reference_spread"] == 180
+    assert result["bad_conversions"] == 0
+
+
+@pytest.mark.parametrize("gain", [0.7, 1.3])
+def test_gain_outside_the_accepted_range_fails(gain):
+    ends = [128 - round(105.5 * gain), 128 + round(105.5 * gain)]
+    codes = [128 - round(92 * gain), 128 + round(92 * gain)] * 4 + ends
+    result = judge(record(codes), SCHEDULE)
+    assert math.isnan(result["bad_conversions"])
+
+
+@pytest.mark.parametrize("missing", [9, 10])
+def test_missing_gain_conversion_fails(missing):
+    conversions = record(GOOD)
+    del conversions[missing - 1]
+    result = judge(conversions, SCHEDULE)
+    assert math.isnan(result["gain"])
+    assert math.isnan(result["bad_conversions"])
+
+
+def test_timed_out_gain_conversion_fails():
+    result = judge(record(GOOD, timeouts={10}), SCHEDULE)
+    assert result["timeouts"] == 1
+    assert math.isnan(result["bad_conversions"])
+
+
+def test_stimulus_holds_the_gain_levels():
+    from jarasyncsar.levels import startup_differential
+    levels = startup_differential()
+    assert levels[-2:] == [code_middle(code) for code in STARTUP_GAIN_CODES]
+    assert len(levels) == 11
 
 
 def test_rails_high_in_reset_are_counted():
