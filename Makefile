@@ -64,9 +64,21 @@ test:
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r python/requirements.txt
 
+# The whole converter at typical on the 32 DC levels, about ten minutes of one core. The
+# run goes on in the background, and each conversion is shown as the control reports it.
+RUN := $(BUILD)/run
+RUN_FOLDER := $(RUN)/spec/dc_levels/tt
+
 run: setup rtl layout
-	signoff sim $(CONFIG) dc_levels --corner tt
-	@cat $(BUILD)/signoff/sar_adc.sim.dc_levels/spec/dc_levels/tt/codes.txt
+	@rm -rf $(RUN) && mkdir -p $(RUN)
+	@echo "run: whole converter at tt, 32 DC levels (signoff sim $(CONFIG) dc_levels --corner tt --out $(RUN))"
+	@signoff sim $(CONFIG) dc_levels --corner tt --out $(RUN) > $(RUN).log 2>&1 & run=$$!; \
+	tail -n +1 -F --pid=$$run $(RUN_FOLDER)/run.log 2>/dev/null | grep --line-buffered '^conversion'; \
+	wait $$run; status=$$?; \
+	if [ $$status -ne 0 ]; then tail -20 $(RUN).log; echo "run: signoff sim failed ($$status), see $(RUN).log"; exit $$status; fi; \
+	echo; $(PYTHON) python/jarasyncsar/dc_levels.py --table --log $(RUN_FOLDER)/codes.txt || exit 1; \
+	echo; grep '^row ' $(RUN).log || { echo "run: signoff judged no row, see $(RUN).log"; exit 1; }; \
+	! grep '^row ' $(RUN).log | grep -v -q '^row [a-z_]*, met'
 
 signoff: rtl layout
 	signoff run $(CONFIG)

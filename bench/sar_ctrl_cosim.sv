@@ -23,18 +23,26 @@ module sar_ctrl_cosim (
   // One line a reported conversion: the time its track window closed (ns), its code and
   // its timeout flag. The post scripts match each line to the input held at that time.
   integer log_file;
+  integer reported;
   real    closed_ns;
 
   initial begin
     log_file  = $fopen("codes.txt", "w");
     closed_ns = -1.0;
+    reported  = 0;
   end
 
   always @(negedge track) closed_ns = $realtime;
 
+  // The same conversion goes to the simulator's log as well, so a long run shows its
+  // progress. The line holds no '=', so that nothing reads it as a figure.
   always @(posedge eoc) begin
+    reported = reported + 1;
     $fwrite(log_file, "%0.4f %0d %0d\n", closed_ns, code, timeout);
     $fflush(log_file);
+    if (timeout) $display("conversion %0d: track closed at %0.1f ns, code %0d, timed out", reported, closed_ns, code);
+    else $display("conversion %0d: track closed at %0.1f ns, code %0d", reported, closed_ns, code);
+    $fflush();
   end
 
 endmodule

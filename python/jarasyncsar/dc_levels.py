@@ -39,13 +39,49 @@ def judge(conversions, schedule):
     return figures
 
 
+def table(conversions, schedule):
+    """The 32 levels as a text table (input, code, ideal code, endpoint-fit error) and the figures under it."""
+    expected = level_codes()
+    codes = {}
+    for conversion in conversions:
+        index = schedule.conversion_at(conversion.closed_ns)
+        if index is not None and index >= 1:
+            codes[index - 1] = conversion
+    figures = judge(conversions, schedule)
+    errors = {}
+    if all(level in codes for level in range(len(expected))):
+        levels = [code_middle(code) / LSB for code in expected]
+        fitted, _ = endpoint_error(levels, [codes[level].code for level in range(len(expected))])
+        errors = dict(enumerate(fitted))
+    lines = [f"{'level':>5} {'input mV':>9} {'code':>5} {'ideal':>6} {'error LSB':>10}"]
+    for level, ideal in enumerate(expected):
+        conversion = codes.get(level)
+        code = "-" if conversion is None else f"{conversion.code}{'*' if conversion.timeout else ''}"
+        error = f"{errors[level]:.2f}" if level in errors else "-"
+        lines.append(f"{level + 1:>5} {code_middle(ideal) * 1e3:>9.2f} {code:>5} {ideal:>6} {error:>10}")
+    if any(conversion.timeout for conversion in codes.values()):
+        lines.append("* timed out")
+    lines.append("")
+    lines += [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}" for name, value in figures.items()]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rate", type=float, default=16.0, help="MS/s")
     parser.add_argument("--log", help="conversion log (default: codes.txt in the run folder)")
+    parser.add_argument("--table", action="store_true", help="print the levels as a table above the figures")
     args = parser.parse_args(argv)
-    return report("dc_levels", lambda: judge(read_conversions(Path(args.log) if args.log else run_folder() / "codes.txt"),
-                                            Schedule(args.rate)))
+    schedule = Schedule(args.rate)
+
+    def measure():
+        conversions = read_conversions(Path(args.log) if args.log else run_folder() / "codes.txt")
+        if args.table:
+            print(table(conversions, schedule))
+            return {}
+        return judge(conversions, schedule)
+
+    return report("dc_levels", measure)
 
 
 if __name__ == "__main__":

@@ -187,9 +187,15 @@ signoff/pending.
 On a fresh machine:
 
 ```
-make run      # draws the core, then the whole converter at typical: 32 DC levels, printing its codes
+make run      # draws the core, then the whole converter at typical on the 32 DC levels
 bash .ci/run  # the tests: installs what they use, builds, runs pytest and both sign-off runs, prints signoff/pending
 ```
+
+`make run` takes about ten minutes of one core. It prints each conversion as the control
+reports it, then a table of the 32 levels (differential input in mV, code, ideal code and
+the error in LSB after the endpoint fit) and the figures of the dc_levels bench, with
+max_error_lsb held to 1 LSB by the rows function_typical and dc_levels. The run is left
+in build/run, and `make run` fails if the simulation fails or a row is missed.
 
 `.ci/run` ends in `make check`. Other targets: `make layout` (draws the comparator and
 the sequencer into build/layout), `make pictures` (the two layout PNGs in doc/), `make
