@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from jarasyncsar.dc_levels import judge
+from jarasyncsar.dc_levels import judge, table
 from jarasyncsar.levels import Schedule, code_middle, level_codes
 from jarasyncsar.records import Conversion, RecordError, read_conversions
 
@@ -55,6 +55,23 @@ def test_short_full_scale_clips_the_end_levels():
     result = judge(record(ideal_codes(gain=2 / 1.973)), SCHEDULE)
     assert result["conversions"] == 32
     assert result["max_error_lsb"] == 2
+
+
+def test_table_lists_every_level_with_its_error():
+    codes = ideal_codes()
+    codes[5] += 2
+    lines = table(record(codes), SCHEDULE).splitlines()
+    assert len([line for line in lines if line[:5].strip().isdigit()]) == 32
+    assert lines[6].split() == ["6", "-644.53", "47", "45", "2.00"]
+    assert "max_error_lsb = 2" in lines
+
+
+def test_table_marks_missing_and_timed_out_levels():
+    conversions = record(ideal_codes(), timeouts={3})[:31]
+    text = table(conversions, SCHEDULE)
+    assert text.splitlines()[4].split()[2] == "27*"
+    assert text.splitlines()[32].split()[2:] == ["-", "255", "-"]
+    assert "max_error_lsb = nan" in text
 
 
 def test_stuck_record_fails():
