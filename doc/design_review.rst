@@ -93,10 +93,9 @@ First review
      - moderate
      - Cp is held to 27 fF and the reference span is set for 2 Vpp at cap low; the model's
        sine is at -1 dBFS.
-     - ``dac_weights`` and the model bench print ``full_scale_v`` at every corner, and row
-       ``sndr`` holds at ff with the -1 dBFS sine. Not met: full scale at ff is 1.982 Vpp
-       from the model's weights deck, which holds the samplers and the top-plate wiring
-       (pending row ``full_scale_cap_low``).
+     - Row ``full_scale`` (``model.full_scale_v`` at least 2 V at every corner) on the
+       model's weights deck, which holds the samplers and wiring that bring each top plate
+       to the 27 fF budget, and row ``sndr`` at ff with the -1 dBFS sine.
    * - R12
      - The CPU budget was about half of what the rows need.
      - moderate

@@ -89,10 +89,15 @@ forced_bit_zero (the first unresolved bit forced to 0) by control_bench with
 comparator_systematic_offset.
 
 The model and the transistors differ on one level at ss (54 against 55) and one at ff
-(62 against 63), both in the lower quarter, and agree on all 32 at tt. Full scale at ff
-is 1.982 Vpp from the model's weights deck, short of the 2 Vpp that the design review
-asks at cap low (pending row full_scale_cap_low); dc_levels meets its limit at ff with
-no margin, with the outer levels one code outward. The control draws about 54 uW more
+(62 against 63), both in the lower quarter, and agree on all 32 at tt. In that run full
+scale at ff was 1.982 Vpp from the model's weights deck, and dc_levels met its limit at
+ff with no margin, its outer levels one code outward. The reference span is now 1.05 V
+and each top plate carries its whole 27 fF budget in every bench. With them the model's
+weights deck gives 2.0212 Vpp at tt, 2.0360 at ss and 2.0017 at ff (row full_scale), dc_levels
+reads 0 LSB at ff, and the start-up bench at ss reads its two levels 180 codes apart
+at a measured gain of 0.981, which its check now expects (`signoff sim
+signoff/sar_adc.toml model|dc_levels|startup --corner ...`, single runs of commit
+b910c14). The control draws about 54 uW more
 than the power row counts (OpenSTA at tt on its routed netlist), so the converter with
 its control takes about 351 uW (pending row power_split).
 

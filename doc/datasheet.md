@@ -56,7 +56,7 @@ is synthesised with the host chip's logic and placed beside the macro.
 | Supply vdd | 1.71 | 1.8 | 1.89 | V |
 | Temperature | -40 | 27 | 105 | C |
 | Common mode vcm | | 0.9 | | V |
-| Reference span vrefp - vrefn | | 1.035 | | V |
+| Reference span vrefp - vrefn | | 1.05 | | V |
 | Clock clk | 0.167 | 64 | 100 (stretch) | MHz |
 | Input, differential | -1 | | +1 | V |
 
@@ -207,7 +207,7 @@ timeout with the code.
 
 | Input | Requirement |
 |---|---|
-| vrefp, vrefn | 1.4175 V and 0.3825 V (span 1.035 V about vcm), each from at most 20 ohm with 200 pF of decoupling on chip |
+| vrefp, vrefn | 1.425 V and 0.375 V (span 1.05 V about vcm), each from at most 20 ohm with 200 pF of decoupling on chip |
 | vcm | 0.9 V from at most 20 ohm with 200 pF of decoupling |
 | vinp, vinn | Common mode at vcm, each side from 100 ohm; each side loads the source with about 0.9 pF during the 15.6 ns track window |
 | clk | 64 MHz at 16 MS/s, 50 % duty cycle; track reaches the macro through a buffer with about 100 ps edges |
