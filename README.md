@@ -97,7 +97,7 @@ weights deck gives 2.0212 Vpp at tt, 2.0360 at ss and 2.0017 at ff (row full_sca
 reads 0 LSB at ff, and the start-up bench at ss reads its two levels 180 codes apart
 at a measured gain of 0.981, which its check now expects (`signoff sim
 signoff/sar_adc.toml model|dc_levels|startup --corner ...`, single runs of commit
-b910c14). The control draws about 54 uW more
+90dcdd6). The control draws about 54 uW more
 than the power row counts (OpenSTA at tt on its routed netlist), so the converter with
 its control takes about 351 uW (pending row power_split).
 
