@@ -37,6 +37,30 @@ def library():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
 
+def models(process):
+    """The lines of the kit's .lib section for process, its includes made absolute.
+
+    A .lib call into the kit's library costs ngspice about 8 CPU-seconds a deck. The
+    section's own files, included directly, give the same models and the same tables in
+    well under a second.
+    """
+    path = library()
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+        elif words[:2] == [".endl", process]:
+            break
+        elif inside and words and words[0] == ".include":
+            lines.append(f".include {path.parent / words[1]}")
+        elif inside and words and words[0] == ".param":
+            lines.append(line)
+    if not lines:
+        raise RuntimeError(f"{path}: no .lib section {process}")
+    return lines
+
+
 def diffusion(width):
     """Junction area and perimeter of a one-finger device, 0.29 um diffusion."""
     return f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
@@ -66,7 +90,7 @@ def gmid_table(device, corner, folder):
     process, vdd, temp = CORNERS[corner]
     model = f"sky130_fd_pr__{device}"
     half = vdd / 2
-    lines = [f"gm/ID sweep {device} {corner}", f".lib {library()} {process}", f".temp {temp}"]
+    lines = [f"gm/ID sweep {device} {corner}", *models(process), f".temp {temp}"]
     if polarity == "n":
         lines += [f"vdrain d 0 {half}", "vgate g 0 0", "vsource s 0 0"]
     else:
@@ -110,7 +134,7 @@ def ron_table(corner, folder):
     Narrow LVT devices are far weaker per micron at the slow corner, so the table holds only for wide switches.
     """
     process, vdd, temp = CORNERS[corner]
-    lines = [f"switch resistance {corner}", f".lib {library()} {process}", f".temp {temp}",
+    lines = [f"switch resistance {corner}", *models(process), f".temp {temp}",
              "vsignal a 0 0.9", "vsmall b a 10m", f"vhigh h 0 {vdd}"]
     vectors = []
     for index, device in enumerate(DEVICES):
@@ -139,7 +163,7 @@ def ron_table(corner, folder):
 def delay_table(corner, folder):
     """Fan-out-of-four inverter delay, each edge, from a chain of five."""
     process, vdd, temp = CORNERS[corner]
-    lines = [f"inverter delay {corner}", f".lib {library()} {process}", f".temp {temp}",
+    lines = [f"inverter delay {corner}", *models(process), f".temp {temp}",
              f"vsupply vdd 0 {vdd}", f"vin n0 0 pulse(0 {vdd} 0.2n 50p 50p 2n 4n)"]
     for stage in range(5):
         scale = 4 ** stage
