@@ -222,8 +222,8 @@ def whole_converter_deck(corner, folder):
 
 # ROWS
 
-def parameters(corner):
-    values, figures = measure(corner)
+def parameters(corner, settled=False):
+    values, figures = measure(corner, settled)
     path = corner.folder / "model_params.txt"
     write_parameters(path, values)
     return {"file": path, "vdd": corner.vdd}, figures
@@ -242,7 +242,8 @@ def model_row(corner, seed):
 
 
 def agreement_row(corner, seed):
-    setup, figures = parameters(corner)
+    # the levels are held and converted without noise, so lag and noise are not measured
+    setup, figures = parameters(corner, settled=True)
     count = len(level_codes())
     differential = dc_levels_differential()
     declarations, body = levels_body(differential)

@@ -259,8 +259,13 @@ def trip_bracket(decisions):
 
 # ALL BLOCKS
 
-def measure(corner):
-    """Runs every block deck at the corner; returns the model's parameters and the figures printed on the way."""
+def measure(corner, settled=False):
+    """Runs the block decks at the corner; returns the model's parameters and the figures printed on the way.
+
+    settled is for a model that converts held levels without noise: each level settles
+    for the whole track window, so the sampler's lag and the noise bear on no code, and
+    they are set to zero instead of measured.
+    """
     folder = corner.folder / "params"
     vcm, span = bench_conditions()
     figures = {}
@@ -278,29 +283,34 @@ def measure(corner):
     figures["parasitic_ratio"] = float(parasitic)
     figures["full_scale_v"] = 2 * span / (1 + parasitic)
 
-    # sampler lag, both samplers and sar_cdac on a near-Nyquist sine
-    codes = lag_codes(vcm)
-    (folder / "model_lag_codes.spice").write_text(lag_sources(codes, corner.vdd))
-    run_deck(folder, "lag", deck_text(corner, ROOT / "bench" / "model_lag.sp", [folder / "model_lag_codes.spice"]))
-    try:
-        time, waves = read_waveforms(folder / "model_lag.txt", ["topp", "topn", "srcp", "srcn", "track"])
-        for side in "pn":
-            coefficients, pedestal, residual, windows = fit_lag(time, waves[f"top{side}"], waves[f"src{side}"],
-                                                                waves["track"], vcm)
-            for order, value in enumerate(coefficients):
-                values[f"lag_{side}{order}"] = float(value)
-            figures[f"lag_{side}0_ps"] = float(coefficients[0] * 1e12)
-            figures[f"lag_{side}2_ps_per_v2"] = float(coefficients[2] * 1e12)
-            figures[f"pedestal_{side}_mv"] = pedestal * 1e3
-            figures[f"lag_{side}_residual_mv"] = residual * 1e3
-    except RecordError as error:
-        raise SimulationError(f"lag: {error}") from None
+    if settled:
+        for name in NAMES:
+            if name.startswith("lag_") or name.endswith("_noise_v"):
+                values[name] = 0.0
+    else:
+        # sampler lag, both samplers and sar_cdac on a near-Nyquist sine
+        codes = lag_codes(vcm)
+        (folder / "model_lag_codes.spice").write_text(lag_sources(codes, corner.vdd))
+        run_deck(folder, "lag", deck_text(corner, ROOT / "bench" / "model_lag.sp", [folder / "model_lag_codes.spice"]))
+        try:
+            time, waves = read_waveforms(folder / "model_lag.txt", ["topp", "topn", "srcp", "srcn", "track"])
+            for side in "pn":
+                coefficients, pedestal, residual, windows = fit_lag(time, waves[f"top{side}"], waves[f"src{side}"],
+                                                                    waves["track"], vcm)
+                for order, value in enumerate(coefficients):
+                    values[f"lag_{side}{order}"] = float(value)
+                figures[f"lag_{side}0_ps"] = float(coefficients[0] * 1e12)
+                figures[f"lag_{side}2_ps_per_v2"] = float(coefficients[2] * 1e12)
+                figures[f"pedestal_{side}_mv"] = pedestal * 1e3
+                figures[f"lag_{side}_residual_mv"] = residual * 1e3
+        except RecordError as error:
+            raise SimulationError(f"lag: {error}") from None
 
-    # kT/C and comparator noise, estimates from .noise
-    printed = run_deck(folder, "noise", deck_text(corner, ROOT / "bench" / "noise.sp"))
-    noise = need(printed, ["sampling_noise_mv", "comparator_noise_mv"], "noise")
-    values["sampled_noise_v"] = noise["sampling_noise_mv"] * 1e-3
-    values["comparator_noise_v"] = noise["comparator_noise_mv"] * 1e-3
+        # kT/C and comparator noise, estimates from .noise
+        printed = run_deck(folder, "noise", deck_text(corner, ROOT / "bench" / "noise.sp"))
+        noise = need(printed, ["sampling_noise_mv", "comparator_noise_mv"], "noise")
+        values["sampled_noise_v"] = noise["sampling_noise_mv"] * 1e-3
+        values["comparator_noise_v"] = noise["comparator_noise_mv"] * 1e-3
 
     # comparator trip point and regeneration: a ramp brackets the trip point, a bisection
     # refines it, and decisions beside it give the time constant
