@@ -145,7 +145,7 @@ Its parameters are measured at each corner by python/jarasyncsar/model_params.py
 the benches model and model_agreement run first. It writes its own decks around the
 netlists that signoff supplies (comparator and sequencer extracted, sampler and CDAC
 schematics) and writes model_params.txt, which the model reads through
-`+sar_params=FILE`. It takes about 2 CPU-minutes a corner.
+`+sar_params=FILE`. It takes 3 to 4 CPU-minutes a corner, most of it in the lag deck.
 
 | Parameters | Deck | How |
 |---|---|---|
@@ -159,7 +159,9 @@ schematics) and writes model_params.txt, which the model reads through
 The rows: `model` converts a coherent -1 dBFS sine of 4093 cycles in 8192 samples at
 16 MS/s (7.994 MHz) and prints SNDR and SFDR, and `model_agreement` converts the 32 DC
 levels, without noise, beside a fresh transistor run of the whole converter at the same
-corner.
+corner. Each level is held for the whole track window there, so neither the sampler's lag
+nor the noise can move a code: model_agreement leaves the lag and noise decks out, sets
+those parameters to zero and spends about 1.5 CPU-minutes on the rest.
 
 ## Control
 
