@@ -60,9 +60,11 @@ First review
        repeatable codes.
      - serious
      - The start-up input alternates between codes 36 and 220, conversions 7 and 8 must
-       be 184 +- 2 apart, and eoc is held low for the first conversion after reset.
+       be 184 +- 2 codes apart times the gain that conversions 9 and 10 (codes 22 and
+       233) measure, that gain must lie within 0.8 to 1.2, and eoc is held low for the
+       first conversion after reset.
      - Row ``startup`` at every corner; planted fault ``bootstrap_charge_off`` must fail
-       it; ``test_dead_sampler_fails_the_run``.
+       it; ``test_dead_sampler_fails_the_run``, ``test_spread_follows_the_measured_gain``.
    * - R7
      - The sampler is slowest at 105 C, not at -40 C.
      - moderate
