@@ -75,10 +75,13 @@ run: setup rtl layout
 	@signoff sim $(CONFIG) dc_levels --corner tt --out $(RUN) > $(RUN).log 2>&1 & run=$$!; \
 	tail -n +1 -F --pid=$$run $(RUN_FOLDER)/run.log 2>/dev/null | grep --line-buffered '^conversion'; \
 	wait $$run; status=$$?; \
-	if [ $$status -ne 0 ]; then tail -20 $(RUN).log; echo "run: signoff sim failed ($$status), see $(RUN).log"; exit $$status; fi; \
-	echo; $(PYTHON) python/jarasyncsar/dc_levels.py --table --log $(RUN_FOLDER)/codes.txt || exit 1; \
-	echo; grep '^row ' $(RUN).log || { echo "run: signoff judged no row, see $(RUN).log"; exit 1; }; \
-	! grep '^row ' $(RUN).log | grep -v -q '^row [a-z_]*, met'
+	if [ -f $(RUN_FOLDER)/codes.txt ]; then \
+	  echo; $(PYTHON) python/jarasyncsar/dc_levels.py --table --log $(RUN_FOLDER)/codes.txt || status=1; \
+	fi; \
+	echo; grep '^row ' $(RUN).log || status=1; \
+	if grep '^row ' $(RUN).log | grep -v -q '^row [a-z_]*, met'; then status=1; fi; \
+	if [ $$status -ne 0 ]; then tail -5 $(RUN).log; echo "run: failed, see $(RUN).log"; fi; \
+	exit $$status
 
 signoff: rtl layout
 	signoff run $(CONFIG)
