@@ -93,11 +93,15 @@ The model and the transistors differ on one level at ss (54 against 55) and one 
 scale at ff was 1.982 Vpp from the model's weights deck, and dc_levels met its limit at
 ff with no margin, its outer levels one code outward. The reference span is now 1.05 V
 and each top plate carries its whole 27 fF budget in every bench. With them the model's
-weights deck gives 2.0212 Vpp at tt, 2.0360 at ss and 2.0017 at ff (row full_scale), dc_levels
-reads 0 LSB at ff, and the start-up bench at ss reads its two levels 180 codes apart
-at a measured gain of 0.981, which its check now expects (`signoff sim
-signoff/sar_adc.toml model|dc_levels|startup --corner ...`, single runs of commit
-90dcdd6). The control draws about 54 uW more
+weights deck gives 2.0212 Vpp at tt, 2.0360 at ss and 2.0017 at ff (row full_scale).
+dc_levels reads 0.643 LSB at tt, 0.706 at ss and 0 at ff: with full scale above 2 Vpp the
+levels at the middles of codes 0 and 255 read 1 and 254, and the endpoint fit leaves
+the quantization of the other levels, 0.573 LSB for an ideal quantizer of 2.0212 Vpp.
+model_agreement reads 1 LSB at ss (level 6, model 46 against 47) and 0 at ff, and the
+start-up bench at ss reads its two levels 180 codes apart at a measured gain of 0.981,
+which its check now expects. These are single runs (`signoff sim signoff/sar_adc.toml
+BENCH --corner CORNER`) of commit 90dcdd6 and, for dc_levels at tt and ss and
+model_agreement, of commit 01475db. The control draws about 54 uW more
 than the power row counts (OpenSTA at tt on its routed netlist), so the converter with
 its control takes about 351 uW (pending row power_split).
 
