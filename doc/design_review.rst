@@ -60,9 +60,11 @@ First review
        repeatable codes.
      - serious
      - The start-up input alternates between codes 36 and 220, conversions 7 and 8 must
-       be 184 +- 2 apart, and eoc is held low for the first conversion after reset.
+       be 184 +- 2 codes apart times the gain that conversions 9 and 10 (codes 22 and
+       233) measure, that gain must lie within 0.8 to 1.2, and eoc is held low for the
+       first conversion after reset.
      - Row ``startup`` at every corner; planted fault ``bootstrap_charge_off`` must fail
-       it; ``test_dead_sampler_fails_the_run``.
+       it; ``test_dead_sampler_fails_the_run``, ``test_spread_follows_the_measured_gain``.
    * - R7
      - The sampler is slowest at 105 C, not at -40 C.
      - moderate
@@ -93,10 +95,9 @@ First review
      - moderate
      - Cp is held to 27 fF and the reference span is set for 2 Vpp at cap low; the model's
        sine is at -1 dBFS.
-     - ``dac_weights`` and the model bench print ``full_scale_v`` at every corner, and row
-       ``sndr`` holds at ff with the -1 dBFS sine. Not met: full scale at ff is 1.982 Vpp
-       from the model's weights deck, which holds the samplers and the top-plate wiring
-       (pending row ``full_scale_cap_low``).
+     - Row ``full_scale`` (``model.full_scale_v`` at least 2 V at every corner) on the
+       model's weights deck, which holds the samplers and wiring that bring each top plate
+       to the 27 fF budget, and row ``sndr`` at ff with the -1 dBFS sine.
    * - R12
      - The CPU budget was about half of what the rows need.
      - moderate

@@ -89,10 +89,19 @@ forced_bit_zero (the first unresolved bit forced to 0) by control_bench with
 comparator_systematic_offset.
 
 The model and the transistors differ on one level at ss (54 against 55) and one at ff
-(62 against 63), both in the lower quarter, and agree on all 32 at tt. Full scale at ff
-is 1.982 Vpp from the model's weights deck, short of the 2 Vpp that the design review
-asks at cap low (pending row full_scale_cap_low); dc_levels meets its limit at ff with
-no margin, with the outer levels one code outward. The control draws about 54 uW more
+(62 against 63), both in the lower quarter, and agree on all 32 at tt. In that run full
+scale at ff was 1.982 Vpp from the model's weights deck, and dc_levels met its limit at
+ff with no margin, its outer levels one code outward. The reference span is now 1.05 V
+and each top plate carries its whole 27 fF budget in every bench. With them the model's
+weights deck gives 2.0212 Vpp at tt, 2.0360 at ss and 2.0017 at ff (row full_scale).
+dc_levels reads 0.643 LSB at tt, 0.706 at ss and 0 at ff: with full scale above 2 Vpp the
+levels at the middles of codes 0 and 255 read 1 and 254, and the endpoint fit leaves
+the quantization of the other levels, 0.573 LSB for an ideal quantizer of 2.0212 Vpp.
+model_agreement reads 1 LSB at ss (level 6, model 46 against 47) and 0 at ff, and the
+start-up bench at ss reads its two levels 180 codes apart at a measured gain of 0.981,
+which its check now expects. These are single runs (`signoff sim signoff/sar_adc.toml
+BENCH --corner CORNER`) of commit 90dcdd6 and, for dc_levels at tt and ss and
+model_agreement, of commit 01475db. The control draws about 54 uW more
 than the power row counts (OpenSTA at tt on its routed netlist), so the converter with
 its control takes about 351 uW (pending row power_split).
 
@@ -140,7 +149,7 @@ Its parameters are measured at each corner by python/jarasyncsar/model_params.py
 the benches model and model_agreement run first. It writes its own decks around the
 netlists that signoff supplies (comparator and sequencer extracted, sampler and CDAC
 schematics) and writes model_params.txt, which the model reads through
-`+sar_params=FILE`. It takes about 2 CPU-minutes a corner.
+`+sar_params=FILE`. It takes 3 to 4 CPU-minutes a corner, most of it in the lag deck.
 
 | Parameters | Deck | How |
 |---|---|---|
@@ -154,7 +163,9 @@ schematics) and writes model_params.txt, which the model reads through
 The rows: `model` converts a coherent -1 dBFS sine of 4093 cycles in 8192 samples at
 16 MS/s (7.994 MHz) and prints SNDR and SFDR, and `model_agreement` converts the 32 DC
 levels, without noise, beside a fresh transistor run of the whole converter at the same
-corner.
+corner. Each level is held for the whole track window there, so neither the sampler's lag
+nor the noise can move a code: model_agreement leaves the lag and noise decks out, sets
+those parameters to zero and spends about 1.5 CPU-minutes on the rest.
 
 ## Control
 
@@ -187,9 +198,15 @@ signoff/pending.
 On a fresh machine:
 
 ```
-make run      # draws the core, then the whole converter at typical: 32 DC levels, printing its codes
+make run      # draws the core, then the whole converter at typical on the 32 DC levels
 bash .ci/run  # the tests: installs what they use, builds, runs pytest and both sign-off runs, prints signoff/pending
 ```
+
+`make run` takes about ten minutes of one core. It prints each conversion as the control
+reports it, then a table of the 32 levels (differential input in mV, code, ideal code and
+the error in LSB after the endpoint fit) and the figures of the dc_levels bench, with
+max_error_lsb held to 1 LSB by the rows function_typical and dc_levels. The run is left
+in build/run, and `make run` fails if the simulation fails or a row is missed.
 
 `.ci/run` ends in `make check`. Other targets: `make layout` (draws the comparator and
 the sequencer into build/layout), `make pictures` (the two layout PNGs in doc/), `make
