@@ -63,13 +63,18 @@ let wrong = 0
 
 * OFFSET
 * The first cycle that decides outp marks the trip point, placed half a step below
-* the input of that cycle.
+* the input of that cycle. A trip point in the first cycle or after the ramp lies
+* outside it, so the offset is not known and the figure is nan.
 let outpaux = v(outp) * (1 - late) + 2 * vh * late
 meas tran tflip when outpaux=vh rise=1
 let cycle = floor((tflip - tstart) / period)
 let offset = -24m + (cycle + 0.5) * 1m - 0.5m
 let offset_mv = offset * 1e3
-echo "offset_mv = $&offset_mv"
+if (cycle lt 1) or (cycle gt 47)
+  echo "offset_mv = nan"
+else
+  echo "offset_mv = $&offset_mv"
+end
 
 * A DECISION EVERY CYCLE
 let n = 0
