@@ -351,8 +351,7 @@ proc seq_m3 {x y1 y2 {half 0.15}} {
 }
 
 # Nets that switch in every bit cycle run their lanes on metal4, which sits further
-# from the tracks and rails below: on metal3 they carried 43 fF (ready), 27 fF (ck2),
-# 16 fF (ck3) and 17 fF (outp, outn) and cost about 95 uW at tt over the schematic.
+# from the tracks and rails below than metal3.
 set seq_m4_nets {ck2 ck3 ready outp outn}
 
 proc seq_m4 {x y1 y2} {
@@ -603,153 +602,161 @@ foreach name {sar_sequencer sar_seq_slice sar_seq_clkgen seq_scratch} {
 }
 
 # LANES
-# x of the lanes that run through the rows, on metal3 or, for seq_m4_nets, metal4
+# x of the lanes that run through the rows, on metal3 or, for seq_m4_nets, metal4.
+# Every slice column is 1.3 um wide, so a lane sits on a column's gate stub or in a gap.
+# The generator sits between bit 4 and bit 3, so each half of the slices has its own
+# clock lanes at x_ck2 and x_ck3, which end in the generator.
+set x_ready 0.6
 set x_ck2 3.2
 set x_track 4.5
 set x_ck3 5.8
 set x_qb 7.75
 set x_q 9.05
 set x_vss 10.35
-set x_ready 12.3
 set x_outp 13.6
 set x_vdd 16.2
-set x_trackb 18.8
-set x_outn 17.5
-set x_res 28.55
+set x_outn 20.1
+set x_dn0 24.65
+set x_dp0 26.6
+lappend seq_m4_nets ck2lo ck3lo ck2hi ck3hi
 
 # CLKC GENERATOR
+# Clock gates of the lower and upper slices, the track delay, the resolved NAND4s below
+# the slices' resn lanes, go, the clkc driver and done.
 seq_cell_new sar_seq_clkgen
-set gen_rows {vss 0 ntop 2.9 t0 3.45 tracks 5 pitch 0.42 pbot 5.73 vdd 9.2}
+set gen_rows {vss 0 ntop 2.9 t0 3.45 tracks 9 pitch 0.42 pbot 7.41 vdd 10.89}
 set gen_columns {
-    {{readyd 3 0.15 vdd ck2} {readyd 2 0.15 vss ck2m}}
-    {{readyc 3 0.15 ck2 vdd} {readyc 2 0.15 ck2m ck2}}
-    {{readyc 3 0.15 vdd ck3m} {readyc 1.28 0.15 vss ck3}}
-    {{readyd 3 0.15 ck3m ck3} {readyd 1.28 0.15 ck3 vss}}
-    {{readye 1.68 0.15 vdd readyd} {readye 0.84 0.15 vss readyd}}
-    {{readyc 0.84 0.15 vdd readye} {readyc 0.42 0.15 vss readye}}
-    {{readyb 3 0.15 vdd readyc} {readyb 1.5 0.15 vss readyc}}
-    {{ready 1.68 0.15 vdd readyb} {ready 0.84 0.15 vss readyb}}
-    {{track 3 0.15 vdd trackb} {track 1.5 0.15 vss trackb}}
+    {{ready 1 0.15 vdd ck2lo} {ready 0.84 0.15 vss ck2lom2}}
+    {{q4 0.42 0.15 ck2lo vdd} {q4 0.84 0.15 ck2lom2 ck2lom1}}
+    {{ck3blo 0.42 0.15 vdd ck2lo} {ck3blo 0.84 0.15 ck2lom1 ck2lo}}
+    {{q4 0.42 0.15 vdd ck3lopm} {q4 0.64 0.15 vss ck3lom}}
+    {{ready 1 0.15 ck3lopm vdd} {ready 0.64 0.15 ck3lom ck3lo}}
+    {{ck2blo 2 0.15 ck3lopm ck3lo} {ck2blo 0.42 0.15 ck3lo vss}}
+    {{ck2lo 0.84 0.15 vdd ck2blo} {ck2lo 0.42 0.15 vss ck2blo}}
+    {{ck3lo 0.84 0.15 vdd ck3blo} {ck3lo 0.42 0.15 vss ck3blo}}
+    {{q4 0.84 0.15 vdd enhi} {q4 0.42 0.15 vss enhi}}
+    {{ready 1 0.15 vdd ck2hi} {ready 0.84 0.15 vss ck2him2}}
+    {{enhi 0.42 0.15 ck2hi vdd} {enhi 0.84 0.15 ck2him2 ck2him1}}
+    {{ck3bhi 0.42 0.15 vdd ck2hi} {ck3bhi 0.84 0.15 ck2him1 ck2hi}}
+    {{enhi 0.42 0.15 vdd ck3hipm} {enhi 0.64 0.15 vss ck3him}}
+    {{ready 1 0.15 ck3hipm vdd} {ready 0.64 0.15 ck3him ck3hi}}
+    {{ck2bhi 2 0.15 ck3hipm ck3hi} {ck2bhi 0.42 0.15 ck3hi vss}}
+    {{ck2hi 0.84 0.15 vdd ck2bhi} {ck2hi 0.42 0.15 vss ck2bhi}}
+    {{ck3hi 0.84 0.15 vdd ck3bhi} {ck3hi 0.42 0.15 vss ck3bhi}}
+    {{track 0.84 0.15 vdd trackb} {track 0.42 0.15 vss trackb}}
     {{trackb 1 0.15 vdd trackdly} {trackb 0.42 0.5 vss trackdly}}
     {{trackdly 0.42 0.5 vdd trackd} {trackdly 0.84 0.15 vss trackd}}
-    {{trackd 1.26 0.15 vdd clkcb} {trackd 1.26 0.15 vss clkbm2}}
-    {{god 1.26 0.15 clkcb vdd} {god 1.26 0.15 clkbm2 clkbm1}}
-    {{go 1.26 0.15 vdd clkcb} {go 1.26 0.15 clkbm1 clkcb}}
-    {{clkcb 3 0.15 vdd clkc} {clkcb 1.5 0.15 vss clkc}}
-    {{go 1 0.15 vdd godly} {go 0.42 0.15 vss godly}}
-    {{godly 0.42 0.15 vdd god} {godly 0.84 0.15 vss god}}
-    {{curhi 3 0.15 vdd gom1} {curhi 0.84 0.15 vss go}}
-    {{curlo 3 0.15 gom1 gom2} {curlo 0.84 0.15 go vss}}
-    {{done 3 0.15 gom2 go} {done 0.84 0.15 vss go}}
-    {{doneb 1.68 0.15 vdd done} {doneb 0.84 0.15 vss done}}
-    {{res0 0.84 0.15 vdd doneb} {res0 0.42 0.15 vss doneb}}
-    {{resn4 1.68 0.15 vdd curhi} {resn4 1.5 0.15 vss curhim3}}
-    {{resn5 1.68 0.15 curhi vdd} {resn5 1.5 0.15 curhim3 curhim2}}
-    {{resn6 1.68 0.15 vdd curhi} {resn6 1.5 0.15 curhim2 curhim1}}
-    {{resn7 1.68 0.15 curhi vdd} {resn7 1.5 0.15 curhim1 curhi}}
-    {{resn0 1.68 0.15 vdd curlo} {resn0 1.5 0.15 vss curlom3}}
-    {{resn1 1.68 0.15 curlo vdd} {resn1 1.5 0.15 curlom3 curlom2}}
-    {{resn2 1.68 0.15 vdd curlo} {resn2 1.5 0.15 curlom2 curlom1}}
-    {{resn3 1.68 0.15 curlo vdd} {resn3 1.5 0.15 curlom1 curlo}}
+    {{resn4 0.84 0.15 vdd curhi} {resn4 1 0.15 vss curhim3}}
+    {{resn5 0.84 0.15 curhi vdd} {resn5 1 0.15 curhim3 curhim2}}
+    {{resn6 0.84 0.15 vdd curhi} {resn6 1 0.15 curhim2 curhim1}}
+    {{resn7 0.84 0.15 curhi vdd} {resn7 1 0.15 curhim1 curhi}}
+    {{resn0 0.84 0.15 vdd curlo} {resn0 1 0.15 vss curlom3}}
+    {{resn1 0.84 0.15 curlo vdd} {resn1 1 0.15 curlom3 curlom2}}
+    {{resn2 0.84 0.15 vdd curlo} {resn2 1 0.15 curlom2 curlom1}}
+    {{resn3 0.84 0.15 curlo vdd} {resn3 1 0.15 curlom1 curlo}}
+    {{curhi 1.68 0.15 vdd gom1} {curhi 0.42 0.15 vss go}}
+    {{curlo 1.68 0.15 gom1 gom2} {curlo 0.42 0.15 go vss}}
+    {{done 1.68 0.15 gom2 go} {done 0.42 0.15 vss go}}
+    {{trackd 1 0.15 vdd clkcb} {trackd 1 0.15 vss clkbm}}
+    {{go 1 0.15 clkcb vdd} {go 1 0.15 clkbm clkcb}}
+    {{clkcb 2 0.15 vdd clkc} {clkcb 1 0.15 vss clkc}}
+    {{doneb 1.26 0.15 vdd done} {doneb 0.64 0.15 vss done}}
+    {{dp0 0.84 0.15 vdd donem} {dp0 0.42 0.15 vss doneb}}
+    {{dn0 0.84 0.15 donem doneb} {dn0 0.42 0.15 doneb vss}}
 }
 set gen_lanes {
-    0 ck2 1 ck2 2 ck3 3 ck3 4 readyd 5 readye 6 readyc 7 readyb 8 trackb 9 trackdly
-    10 trackd 11 clkcb 13 clkcb 14 clkc 15 godly 16 god 17 go 19 go 20 done 21 doneb
-    22 curhi 24 curhi 25 curhi 26 curlo 28 curlo 29 curlo
+    0 ck2lo 2 ck2lo 3 {ck3lopm -} 4 {ck3lopm ck3lo} 5 ck3lo 6 ck2blo 7 ck3blo 8 enhi 9 ck2hi 11 ck2hi 12 {ck3hipm -} 13 {ck3hipm ck3hi} 14 ck3hi 15 ck2bhi 16 ck3bhi 17 trackb 18 trackdly 19 trackd 20 curhi 22 curhi 23 curhi 24 curlo 26 curlo 27 curlo 28 go 30 go 31 clkcb 32 clkcb 33 clkc 34 done 35 doneb 36 doneb
 }
 set gen_tracks {
-    readyd 0 readyb 0 trackb 0 clkc 0 godly 0 done 0
-    resn0 0 resn1 0 resn2 0 resn3 0 resn4 0 resn5 0 resn6 0 resn7 0
-    ck2 1 ck3 1 ready 1 trackdly 1 trackd 1 clkcb 1 curhi 1
-    readyc 2 god 2 curlo 2
-    track 3 go 3 doneb 3
-    readye 4 res0 4
+    done 0 resn0 0 resn1 0 resn2 0 resn3 0 resn4 0 resn5 0 resn6 0 resn7 0 track 0 trackb 0 trackdly 0
+    ck2bhi 1 dn0 1 ready 1
+    ck2hi 2 dp0 2
+    ck3hi 3 clkc 3 clkcb 3 doneb 3 trackd 3
+    ck3bhi 4 curhi 4 go 4 q4 4
+    ck2lo 5 ck3hipm 5 curlo 5 enhi 5
+    ck3lo 6
+    ck3blo 7
+    ck2blo 8 ck3lopm 8
 }
-
-set gen_points [list ck2 $x_ck2 1 track $x_track 1 ck3 $x_ck3 1 ready $x_ready 1 \
-    trackb $x_trackb 1 res0 $x_res 1]
+set gen_points [list ck2lo $x_ck2 1 ck3lo $x_ck3 1 ck2hi $x_ck2 1 ck3hi $x_ck3 1 \
+    track $x_track 1 ready $x_ready 1 q4 $x_q 1 dp0 $x_dp0 1 dn0 $x_dn0 1]
 set width [seq_row $gen_columns $gen_lanes $gen_tracks $gen_points $gen_rows]
+array set gen_track $gen_tracks
 
 # resn lands on the gate stub of its NAND4 input
-foreach k {4 5 6 7 0 1 2 3} column {22 23 24 25 26 27 28 29} {
+foreach k {4 5 6 7 0 1 2 3} column {20 21 22 23 24 25 26 27} {
     set x_resn($k) $seq_col_x($column)
     seq_via2 $x_resn($k) $seq_track_y(0)
 }
-set gen_height 10.3
+set gen_height 11.99
 seq_supply $gen_rows $gen_height
 array set gen_y [array get seq_track_y]
 array set gen_lane [array get seq_lane_x]
 
-# lanes that end in the generator, and lanes that pass on to the pins at its top
-foreach {x y} [list $x_trackb $gen_y(0) $x_res $gen_y(4)] {
-    seq_m3 $x 0 $y
+# Lanes that cross the generator. The upper slices' clocks come down to their tracks and
+# the lower slices' clocks go up from theirs, at least three tracks higher.
+foreach net {ck2hi ck3hi} x [list $x_ck2 $x_ck3] {
+    seq_m4 $x 0 $gen_y($gen_track($net))
 }
-foreach {x y} [list $x_ck2 $gen_y(1) $x_ck3 $gen_y(1)] {
-    seq_m4 $x 0 $y
+foreach net {ck2lo ck3lo} x [list $x_ck2 $x_ck3] {
+    seq_m4 $x $gen_y($gen_track($net)) $gen_height
 }
-foreach k {0 1 2 3 4 5 6 7} {
-    seq_m3 $x_resn($k) 0 $gen_y(0)
+foreach x [list $x_track $x_q $x_qb] {
+    seq_m3 $x 0 $gen_height
 }
-paint_um m3 [expr {$x_track - 0.15}] 0 [expr {$x_track + 0.15}] $gen_height
-foreach x [list $x_ready $x_outp $x_outn] {
+foreach x [list $x_outp $x_outn] {
     paint_um m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] $gen_height
 }
 
 # BIT SLICE
-# The first slice's qin and qbin are tied to vdd and vss in the top cell. The two set
-# NAND3s stand side by side ahead of their latches, so that ready, which switches in
-# every bit cycle, needs only 4 um of track in each slice (9 um with each NAND3 beside
-# its own latch, and 43 fF of drawn wire in all against 32 fF now).
+# The first slice's qin and qbin are tied to vdd and vss in the top cell. Each rail of
+# the bit register takes five columns (set gate with hold, then the output NOR), and the
+# resolved gate closes the row. outp and outn reach only their own rail's columns.
 seq_cell_new sar_seq_slice
 set slice_rows {vss 0 ntop 1.9 t0 2.45 tracks 7 pitch 0.42 pbot 5.57 vdd 7.72}
 set slice_height 8.82
 set slice_columns {
-    {{qin 0.84 0.15 vdd s1} {qin 0.42 0.15 vss n1}}
+    {{qin 0.42 0.15 vdd s1} {qin 0.42 0.15 vss n1}}
     {{ck2 0.42 0.15 s1 n1} {ck2 0.42 0.15 vss s3}}
-    {{track 0.84 0.15 vdd s2} {n1 0.64 0.15 s3 n2}}
-    {{ck2 0.84 0.15 s2 n2} {track 0.42 0.15 n2 vss}}
-    {{n2 0.84 0.15 vdd qb} {ck3 0.84 0.15 vss s4}}
-    {{} {n2 1 0.15 s4 qb}}
-    {{qb 1.68 0.15 vdd q} {qb 0.84 0.15 vss q}}
-    {{qbin 1.68 0.15 vdd tokenm} {qbin 0.84 0.15 vss token}}
-    {{q 1.68 0.15 tokenm token} {q 0.84 0.15 token vss}}
-    {{ready 0.42 0.15 vdd setpb} {ready 0.64 0.15 vss setpm2}}
-    {{outp 0.42 0.15 setpb vdd} {outp 0.64 0.15 setpm2 setpm1}}
-    {{token 0.42 0.15 vdd setpb} {token 0.64 0.15 setpm1 setpb}}
-    {{ready 0.42 0.15 vdd setnb} {ready 0.64 0.15 vss setnm2}}
-    {{outn 0.42 0.15 setnb vdd} {outn 0.64 0.15 setnm2 setnm1}}
-    {{token 0.42 0.15 vdd setnb} {token 0.64 0.15 setnm1 setnb}}
-    {{holdp 1.2 0.15 vdd dp} {holdp 1 0.15 vss latpm}}
-    {{setpb 1.2 0.15 dp vdd} {setpb 1 0.15 latpm dp}}
-    {{trackb 1.2 0.15 vdd holdp} {trackb 1 0.15 vss holdpm}}
-    {{dp 1.2 0.15 holdp vdd} {dp 1 0.15 holdpm holdp}}
-    {{holdn 1.2 0.15 vdd dn} {holdn 1 0.15 vss latnm}}
-    {{setnb 1.2 0.15 dn vdd} {setnb 1 0.15 latnm dn}}
-    {{trackb 1.2 0.15 vdd holdn} {trackb 1 0.15 vss holdnm}}
-    {{dn 1.2 0.15 holdn vdd} {dn 1 0.15 holdnm holdn}}
-    {{holdn 1.68 0.15 vdd res} {holdn 0.64 0.15 vss resm}}
-    {{holdp 1.68 0.15 res vdd} {holdp 0.64 0.15 resm res}}
-    {{token 1.68 0.15 vdd resn} {token 1 0.15 vss resnm}}
-    {{dp 0.42 0.15 resn resnp} {dp 1 0.15 resnm resn}}
-    {{dn 0.42 0.15 resnp vdd} {dn 1 0.15 resn resnm}}
+    {{track 0.42 0.15 vdd s2} {n1 0.42 0.15 s3 n2}}
+    {{ck2 0.42 0.15 s2 n2} {track 0.42 0.15 n2 vss}}
+    {{n2 0.42 0.15 vdd qb} {ck3 0.64 0.15 vss s4}}
+    {{} {n2 0.64 0.15 s4 qb}}
+    {{qb 0.84 0.15 vdd q} {qb 0.42 0.15 vss q}}
+    {{qbin 1 0.15 vdd tokenm} {qbin 0.64 0.15 vss token}}
+    {{q 1 0.15 tokenm token} {q 0.64 0.15 token vss}}
+    {{token 0.42 0.15 vdd mpp} {token 0.64 0.15 vss msp}}
+    {{outp 0.42 0.15 mpp vdd} {outp 0.64 0.15 msp dbp}}
+    {{dp 0.42 0.15 mpp dbp} {dp 0.42 0.15 dbp vss}}
+    {{track 1.68 0.15 vdd mdp} {track 0.42 0.15 vss dp}}
+    {{dbp 1.68 0.15 mdp dp} {dbp 0.42 0.15 dp vss}}
+    {{token 0.42 0.15 vdd mpn} {token 0.64 0.15 vss msn}}
+    {{outn 0.42 0.15 mpn vdd} {outn 0.64 0.15 msn dbn}}
+    {{dn 0.42 0.15 mpn dbn} {dn 0.42 0.15 dbn vss}}
+    {{track 1.68 0.15 vdd mdn} {track 0.42 0.15 vss dn}}
+    {{dbn 1.68 0.15 mdn dn} {dbn 0.42 0.15 dn vss}}
+    {{token 0.84 0.15 vdd resn} {token 0.64 0.15 vss resnm}}
+    {{dp 0.42 0.15 resn resnp} {dp 0.64 0.15 resnm resn}}
+    {{dn 0.42 0.15 resnp vdd} {dn 0.64 0.15 resn resnm}}
 }
 set slice_lanes {
-    0 n1 1 n1 2 n2 3 n2 4 qb 5 qb 6 q 7 token 8 token 9 setpb 11 setpb 12 setnb 14 setnb
-    15 dp 16 dp 17 holdp 18 holdp 19 dn 20 dn 21 holdn 22 holdn 23 res 24 res
-    25 {resn resnm} 26 resn 27 resnm
+    0 n1 1 n1 2 n2 3 n2 4 qb 5 qb 6 q 7 token 8 token
+    9 {mpp -} 10 {mpp dbp} 11 dbp 12 {- dp} 13 dp
+    14 {mpn -} 15 {mpn dbn} 16 dbn 17 {- dn} 18 dn
+    19 {resn resnm} 20 resn 21 resnm
 }
 set slice_tracks {
     n1 0 ck3 0 qbin 0 token 0 resnm 0
-    qin 1 ready 1 setnb 1 res 1
-    track 2 qb 2 trackb 2 resn 2
-    n2 3 q 3 outp 3 holdp 3
-    ck2 4 dp 4
-    outn 5 holdn 5
-    setpb 6 dn 6
+    qin 1 dn 1
+    track 2 resn 2
+    n2 3 q 3 dbp 3 dbn 3
+    ck2 4 qb 4 outp 4 outn 4
+    mpp 5 mpn 5
+    dp 6
 }
-set slice_points [list ck2 $x_ck2 1 track $x_track 1 ck3 $x_ck3 1 ready $x_ready 1 \
-    outp $x_outp 1 trackb $x_trackb 1 outn $x_outn 1 \
-    q $x_q 0 qin $x_q 0 qb $x_qb 0 qbin $x_qb 0 res $x_res 0]
+set slice_points [list ck2 $x_ck2 1 track $x_track 1 ck3 $x_ck3 1 \
+    outp $x_outp 1 outn $x_outn 1 \
+    q $x_q 0 qin $x_q 0 qb $x_qb 0 qbin $x_qb 0]
 foreach k {0 1 2 3 4 5 6 7} {
     lappend slice_points resn $x_resn($k) 0
 }
@@ -757,32 +764,39 @@ seq_row $slice_columns $slice_lanes $slice_tracks $slice_points $slice_rows $wid
 array set slice_y [array get seq_track_y]
 array set slice_lane [array get seq_lane_x]
 seq_supply $slice_rows $slice_height
-foreach x [list $x_track $x_trackb] {
-    paint_um m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $slice_height
-}
-foreach x [list $x_ck2 $x_ck3 $x_ready $x_outp $x_outn] {
+paint_um m3 [expr {$x_track - 0.15}] 0 [expr {$x_track + 0.15}] $slice_height
+foreach x [list $x_outp $x_outn] {
     paint_um m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] $slice_height
 }
 
 # TOP
-# Slice r holds bit 7 - r. The token chain climbs from slice to slice on metal3.
+# Slice r holds bit 7 - r. Slices 0 to 3 lie below the generator and 4 to 7 above it.
+# The token chain climbs from slice to slice on metal3, across the generator between
+# slices 3 and 4.
 seq_cell_new sar_sequencer
+set gen_base [expr {4 * $slice_height}]
 for {set r 0} {$r < 8} {incr r} {
+    set slice_base($r) [expr {$r * $slice_height + ($r < 4 ? 0 : $gen_height)}]
     box 0 0 0 0
-    getcell sar_seq_slice child 0 0 parent 0um [format %.3fum [expr {$r * $slice_height}]]
+    getcell sar_seq_slice child 0 0 parent 0um [format %.3fum $slice_base($r)]
 }
-set gen_base [expr {8 * $slice_height}]
 box 0 0 0 0
 getcell sar_seq_clkgen child 0 0 parent 0um [format %.3fum $gen_base]
+set top [expr {$slice_base(7) + $slice_height}]
 
 for {set r 0} {$r < 7} {incr r} {
-    set base [expr {$r * $slice_height}]
-    set next [expr {$base + $slice_height}]
-    foreach x [list $x_q $x_qb] from [list $slice_y(3) $slice_y(2)] to [list $slice_y(1) $slice_y(0)] {
-        seq_via2 $x [expr {$base + $from}]
-        seq_via2 $x [expr {$next + $to}]
-        seq_m3 $x [expr {$base + $from}] [expr {$next + $to}]
+    set next [expr {$r + 1}]
+    foreach x [list $x_q $x_qb] from [list $slice_y(3) $slice_y(4)] to [list $slice_y(1) $slice_y(0)] {
+        seq_via2 $x [expr {$slice_base($r) + $from}]
+        seq_via2 $x [expr {$slice_base($next) + $to}]
+        seq_m3 $x [expr {$slice_base($r) + $from}] [expr {$slice_base($next) + $to}]
     }
+}
+
+# clocks of each half
+foreach x [list $x_ck2 $x_ck3] {
+    seq_m4 $x 0 $gen_base
+    seq_m4 $x [expr {$gen_base + $gen_height}] $top
 }
 
 # first slice: q before it is vdd, qb is vss
@@ -795,36 +809,48 @@ seq_via2 $x_qb $slice_y(0)
 seq_m3 $x_qb $slice_y(0) 0.24
 seq_rail_tap $x_qb 0.24
 
-# resolved signals up to the generator
+# resolved signals to the NAND4 gates at the generator's lowest track
+set resn_y [expr {$gen_base + $gen_y(0)}]
 foreach k {7 6 5 4 3 2 1 0} {
-    set y [expr {(7 - $k) * $slice_height + $slice_y(2)}]
+    set y [expr {$slice_base([expr {7 - $k}]) + $slice_y(2)}]
     seq_via2 $x_resn($k) $y
-    seq_m3 $x_resn($k) $y $gen_base
+    seq_m3 $x_resn($k) $y $resn_y
 }
-set y [expr {7 * $slice_height + $slice_y(1)}]
-seq_via2 $x_res $y
-seq_m3 $x_res $y $gen_base
+
+# bit 0's rails down to the done gate
+foreach x [list $x_dp0 $x_dn0] net {dp0 dn0} track {6 1} {
+    set y [expr {$slice_base(7) + $slice_y($track)}]
+    seq_via2 $x $y
+    seq_m3 $x $y [expr {$gen_base + $gen_y($gen_track($net))}]
+}
 
 # PORTS
-set top [expr {$gen_base + $gen_height}]
+# ready enters at the generator's left edge, the other inputs at the top.
 set index 1
-foreach {name x layer half} [list track $x_track m3 0.15 ready $x_ready m4 0.17 outp $x_outp m4 0.17 outn $x_outn m4 0.17] {
+foreach {name x layer half} [list track $x_track m3 0.15] {
     seq_pin $name $index $layer [expr {$x - $half}] [expr {$top - 0.6}] [expr {$x + $half}] $top
     incr index
 }
-seq_pin clkc $index m2 [expr {$gen_lane(14) - 0.16}] [expr {$gen_base + $gen_y(0) - 0.13}] \
-    [expr {$gen_lane(14) + 0.16}] [expr {$gen_base + $gen_y(0) + 0.13}]
+set y [expr {$gen_base + $gen_y($gen_track(ready))}]
+seq_pin ready $index m4 [expr {$x_ready - 0.17}] [expr {$y - 0.4}] [expr {$x_ready + 0.17}] [expr {$y + 0.4}]
 incr index
-foreach rail {dp dn} lane {15 20} track {4 6} {
+foreach {name x layer half} [list outp $x_outp m4 0.17 outn $x_outn m4 0.17] {
+    seq_pin $name $index $layer [expr {$x - $half}] [expr {$top - 0.6}] [expr {$x + $half}] $top
+    incr index
+}
+set y [expr {$gen_base + $gen_y($gen_track(clkc))}]
+seq_pin clkc $index m2 [expr {$gen_lane(33) - 0.16}] [expr {$y - 0.13}] [expr {$gen_lane(33) + 0.16}] [expr {$y + 0.13}]
+incr index
+foreach rail {dp dn} lane {13 18} track {6 1} {
     foreach k {7 6 5 4 3 2 1 0} {
-        set y [expr {(7 - $k) * $slice_height + $slice_y($track)}]
+        set y [expr {$slice_base([expr {7 - $k}]) + $slice_y($track)}]
         seq_pin $rail$k $index m2 [expr {$slice_lane($lane) - 0.16}] [expr {$y - 0.13}] \
             [expr {$slice_lane($lane) + 0.16}] [expr {$y + 0.13}]
         incr index
     }
 }
-seq_pin done $index m2 [expr {$gen_lane(20) - 0.16}] [expr {$gen_base + $gen_y(0) - 0.13}] \
-    [expr {$gen_lane(20) + 0.16}] [expr {$gen_base + $gen_y(0) + 0.13}]
+set y [expr {$gen_base + $gen_y($gen_track(done))}]
+seq_pin done $index m2 [expr {$gen_lane(34) - 0.16}] [expr {$y - 0.13}] [expr {$gen_lane(34) + 0.16}] [expr {$y + 0.13}]
 incr index
 foreach name {vdd vss} x [list $x_vdd $x_vss] {
     seq_pin $name $index m3 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] $top

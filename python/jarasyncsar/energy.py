@@ -35,13 +35,12 @@ GROUPS = [
     ("comparator", "output buffers", r"^xcomp\.(skew|mid)[pn]$"),
     ("comparator", "ready XOR", r"^xcomp\.rd"),
     ("comparator", "ready, outp and outn lanes", r"^(ready|outp|outn)$"),
-    ("sequencer", "ck2, ck3 and their buffers", r"^xseq\.(ck[23]|ck2m|ck3m|ready[a-z])"),
+    ("sequencer", "ck2, ck3 and their gates", r"^xseq\.(ck[23]b?(hi|lo)|enhi|xck[23](hi|lo)_)"),
     ("sequencer", "token stages", r"^xseq\.(q[b]?\d|xslice\d_xff_|xslice\d_token|xslice\d_xtok_)"),
-    ("sequencer", "set gates and bit registers", r"^xseq\.xslice\d_xbit_|^xseq\.res\d$"),
+    ("sequencer", "set gates and bit registers", r"^xseq\.xslice\d_x[pn]_"),
     ("sequencer", "resn and the dp/dn lanes", r"^xseq\.(resn\d|xslice\d_xresn_)|^(dp|dn)\d$"),
     ("sequencer", "clkc generator and delay lines",
-     r"^clkc$|^done$|^xseq\.(clkcb|go|god|godly|trackd|trackdly|curhi|curlo|doneb|xcur|xgo|xclk|xdacdly|xtrkdly|xdone)"),
-    ("sequencer", "trackb", r"^xseq\.trackb$"),
+     r"^clkc$|^done$|^xseq\.(clkcb|go|god|trackb|trackd|curhi|curlo|doneb|xcur|xgo|xclk|xdacdly|xtrkdly|xdone)"),
 ]
 
 
