@@ -616,7 +616,6 @@ set x_q 9.05
 set x_vss 10.35
 set x_outp 13.6
 set x_vdd 16.2
-set x_clear 18.8
 set x_outn 20.1
 set x_dn0 24.65
 set x_dp0 26.6
@@ -626,7 +625,7 @@ lappend seq_m4_nets ck2lo ck3lo ck2hi ck3hi
 # Clock gates of the lower and upper slices, the track delay, the resolved NAND4s below
 # the slices' resn lanes, go, the clkc driver and done.
 seq_cell_new sar_seq_clkgen
-set gen_rows {vss 0 ntop 2.9 t0 3.45 tracks 10 pitch 0.42 pbot 7.83 vdd 11.31}
+set gen_rows {vss 0 ntop 2.9 t0 3.45 tracks 9 pitch 0.42 pbot 7.41 vdd 10.89}
 set gen_columns {
     {{ready 1 0.15 vdd ck2lo} {ready 0.84 0.15 vss ck2lom2}}
     {{q4 0.42 0.15 ck2lo vdd} {q4 0.84 0.15 ck2lom2 ck2lom1}}
@@ -646,7 +645,6 @@ set gen_columns {
     {{ck2hi 0.84 0.15 vdd ck2bhi} {ck2hi 0.42 0.15 vss ck2bhi}}
     {{ck3hi 0.84 0.15 vdd ck3bhi} {ck3hi 0.42 0.15 vss ck3bhi}}
     {{track 0.84 0.15 vdd trackb} {track 0.42 0.15 vss trackb}}
-    {{trackb 0.84 0.15 vdd clear} {trackb 0.42 0.15 vss clear}}
     {{trackb 1 0.15 vdd trackdly} {trackb 0.42 0.5 vss trackdly}}
     {{trackdly 0.42 0.5 vdd trackd} {trackdly 0.84 0.15 vss trackd}}
     {{resn4 0.84 0.15 vdd curhi} {resn4 1 0.15 vss curhim3}}
@@ -668,7 +666,7 @@ set gen_columns {
     {{dn0 0.84 0.15 donem doneb} {dn0 0.42 0.15 doneb vss}}
 }
 set gen_lanes {
-    0 ck2lo 2 ck2lo 3 {ck3lopm -} 4 {ck3lopm ck3lo} 5 ck3lo 6 ck2blo 7 ck3blo 8 enhi 9 ck2hi 11 ck2hi 12 {ck3hipm -} 13 {ck3hipm ck3hi} 14 ck3hi 15 ck2bhi 16 ck3bhi 17 trackb 18 clear 19 trackdly 20 trackd 21 curhi 23 curhi 24 curhi 25 curlo 27 curlo 28 curlo 29 go 31 go 32 clkcb 33 clkcb 34 clkc 35 done 36 doneb 37 doneb
+    0 ck2lo 2 ck2lo 3 {ck3lopm -} 4 {ck3lopm ck3lo} 5 ck3lo 6 ck2blo 7 ck3blo 8 enhi 9 ck2hi 11 ck2hi 12 {ck3hipm -} 13 {ck3hipm ck3hi} 14 ck3hi 15 ck2bhi 16 ck3bhi 17 trackb 18 trackdly 19 trackd 20 curhi 22 curhi 23 curhi 24 curlo 26 curlo 27 curlo 28 go 30 go 31 clkcb 32 clkcb 33 clkc 34 done 35 doneb 36 doneb
 }
 set gen_tracks {
     done 0 resn0 0 resn1 0 resn2 0 resn3 0 resn4 0 resn5 0 resn6 0 resn7 0 track 0 trackb 0 trackdly 0
@@ -676,23 +674,22 @@ set gen_tracks {
     ck2hi 2 dp0 2
     ck3hi 3 clkc 3 clkcb 3 doneb 3 trackd 3
     ck3bhi 4 curhi 4 go 4 q4 4
-    ck2lo 5 ck3hipm 5 clear 5 curlo 5 enhi 5
-    ck3blo 6
-    ck3lo 7
-    ck2blo 8
-    ck3lopm 9
+    ck2lo 5 ck3hipm 5 curlo 5 enhi 5
+    ck3lo 6
+    ck3blo 7
+    ck2blo 8 ck3lopm 8
 }
-set gen_points [list clear $x_clear 1 ck2lo $x_ck2 1 ck3lo $x_ck3 1 ck2hi $x_ck2 1 ck3hi $x_ck3 1 \
+set gen_points [list ck2lo $x_ck2 1 ck3lo $x_ck3 1 ck2hi $x_ck2 1 ck3hi $x_ck3 1 \
     track $x_track 1 ready $x_ready 1 q4 $x_q 1 dp0 $x_dp0 1 dn0 $x_dn0 1]
 set width [seq_row $gen_columns $gen_lanes $gen_tracks $gen_points $gen_rows]
 array set gen_track $gen_tracks
 
 # resn lands on the gate stub of its NAND4 input
-foreach k {4 5 6 7 0 1 2 3} column {21 22 23 24 25 26 27 28} {
+foreach k {4 5 6 7 0 1 2 3} column {20 21 22 23 24 25 26 27} {
     set x_resn($k) $seq_col_x($column)
     seq_via2 $x_resn($k) $seq_track_y(0)
 }
-set gen_height 12.41
+set gen_height 11.99
 seq_supply $gen_rows $gen_height
 array set gen_y [array get seq_track_y]
 array set gen_lane [array get seq_lane_x]
@@ -705,7 +702,7 @@ foreach net {ck2hi ck3hi} x [list $x_ck2 $x_ck3] {
 foreach net {ck2lo ck3lo} x [list $x_ck2 $x_ck3] {
     seq_m4 $x $gen_y($gen_track($net)) $gen_height
 }
-foreach x [list $x_track $x_clear $x_q $x_qb] {
+foreach x [list $x_track $x_q $x_qb] {
     seq_m3 $x 0 $gen_height
 }
 foreach x [list $x_outp $x_outn] {
@@ -732,12 +729,12 @@ set slice_columns {
     {{token 0.42 0.15 vdd mpp} {token 0.64 0.15 vss msp}}
     {{outp 0.42 0.15 mpp vdd} {outp 0.64 0.15 msp dbp}}
     {{dp 0.42 0.15 mpp dbp} {dp 0.42 0.15 dbp vss}}
-    {{clear 1.68 0.15 vdd mdp} {clear 0.42 0.15 vss dp}}
+    {{track 1.68 0.15 vdd mdp} {track 0.42 0.15 vss dp}}
     {{dbp 1.68 0.15 mdp dp} {dbp 0.42 0.15 dp vss}}
     {{token 0.42 0.15 vdd mpn} {token 0.64 0.15 vss msn}}
     {{outn 0.42 0.15 mpn vdd} {outn 0.64 0.15 msn dbn}}
     {{dn 0.42 0.15 mpn dbn} {dn 0.42 0.15 dbn vss}}
-    {{clear 1.68 0.15 vdd mdn} {clear 0.42 0.15 vss dn}}
+    {{track 1.68 0.15 vdd mdn} {track 0.42 0.15 vss dn}}
     {{dbn 1.68 0.15 mdn dn} {dbn 0.42 0.15 dn vss}}
     {{token 0.84 0.15 vdd resn} {token 0.64 0.15 vss resnm}}
     {{dp 0.42 0.15 resn resnp} {dp 0.64 0.15 resnm resn}}
@@ -752,13 +749,13 @@ set slice_lanes {
 set slice_tracks {
     n1 0 ck3 0 qbin 0 token 0 resnm 0
     qin 1 dn 1
-    track 2 clear 2 resn 2
+    track 2 resn 2
     n2 3 q 3 dbp 3 dbn 3
     ck2 4 qb 4 outp 4 outn 4
     mpp 5 mpn 5
     dp 6
 }
-set slice_points [list ck2 $x_ck2 1 track $x_track 1 ck3 $x_ck3 1 clear $x_clear 1 \
+set slice_points [list ck2 $x_ck2 1 track $x_track 1 ck3 $x_ck3 1 \
     outp $x_outp 1 outn $x_outn 1 \
     q $x_q 0 qin $x_q 0 qb $x_qb 0 qbin $x_qb 0]
 foreach k {0 1 2 3 4 5 6 7} {
@@ -768,9 +765,7 @@ seq_row $slice_columns $slice_lanes $slice_tracks $slice_points $slice_rows $wid
 array set slice_y [array get seq_track_y]
 array set slice_lane [array get seq_lane_x]
 seq_supply $slice_rows $slice_height
-foreach x [list $x_track $x_clear] {
-    paint_um m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $slice_height
-}
+paint_um m3 [expr {$x_track - 0.15}] 0 [expr {$x_track + 0.15}] $slice_height
 foreach x [list $x_outp $x_outn] {
     paint_um m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] $slice_height
 }
@@ -845,7 +840,7 @@ foreach {name x layer half} [list outp $x_outp m4 0.17 outn $x_outn m4 0.17] {
     incr index
 }
 set y [expr {$gen_base + $gen_y($gen_track(clkc))}]
-seq_pin clkc $index m2 [expr {$gen_lane(34) - 0.16}] [expr {$y - 0.13}] [expr {$gen_lane(34) + 0.16}] [expr {$y + 0.13}]
+seq_pin clkc $index m2 [expr {$gen_lane(33) - 0.16}] [expr {$y - 0.13}] [expr {$gen_lane(33) + 0.16}] [expr {$y + 0.13}]
 incr index
 foreach rail {dp dn} lane {13 18} track {6 1} {
     foreach k {7 6 5 4 3 2 1 0} {
@@ -856,7 +851,7 @@ foreach rail {dp dn} lane {13 18} track {6 1} {
     }
 }
 set y [expr {$gen_base + $gen_y($gen_track(done))}]
-seq_pin done $index m2 [expr {$gen_lane(35) - 0.16}] [expr {$y - 0.13}] [expr {$gen_lane(35) + 0.16}] [expr {$y + 0.13}]
+seq_pin done $index m2 [expr {$gen_lane(34) - 0.16}] [expr {$y - 0.13}] [expr {$gen_lane(34) + 0.16}] [expr {$y + 0.13}]
 incr index
 foreach name {vdd vss} x [list $x_vdd $x_vss] {
     seq_pin $name $index m3 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] $top

@@ -22,14 +22,14 @@ xck3blo ck3lo ck3blo vdd vss sar_seq_inv
 * BIT SLICES
 * thermometer: stage s is set after s decisions, token[7-s] = q[s] and not q[s+1].
 * Slice k holds stage 8-k, so the first slice takes vdd and vss as the q and qb before it.
-xslice7 vdd vss ck2hi ck3hi track clear outp outn q1 qb1 dp7 dn7 resn7 vdd vss sar_seq_slice
-xslice6 q1 qb1 ck2hi ck3hi track clear outp outn q2 qb2 dp6 dn6 resn6 vdd vss sar_seq_slice
-xslice5 q2 qb2 ck2hi ck3hi track clear outp outn q3 qb3 dp5 dn5 resn5 vdd vss sar_seq_slice
-xslice4 q3 qb3 ck2hi ck3hi track clear outp outn q4 qb4 dp4 dn4 resn4 vdd vss sar_seq_slice
-xslice3 q4 qb4 ck2lo ck3lo track clear outp outn q5 qb5 dp3 dn3 resn3 vdd vss sar_seq_slice
-xslice2 q5 qb5 ck2lo ck3lo track clear outp outn q6 qb6 dp2 dn2 resn2 vdd vss sar_seq_slice
-xslice1 q6 qb6 ck2lo ck3lo track clear outp outn q7 qb7 dp1 dn1 resn1 vdd vss sar_seq_slice
-xslice0 q7 qb7 ck2lo ck3lo track clear outp outn q8 qb8 dp0 dn0 resn0 vdd vss sar_seq_slice
+xslice7 vdd vss ck2hi ck3hi track outp outn q1 qb1 dp7 dn7 resn7 vdd vss sar_seq_slice
+xslice6 q1 qb1 ck2hi ck3hi track outp outn q2 qb2 dp6 dn6 resn6 vdd vss sar_seq_slice
+xslice5 q2 qb2 ck2hi ck3hi track outp outn q3 qb3 dp5 dn5 resn5 vdd vss sar_seq_slice
+xslice4 q3 qb3 ck2hi ck3hi track outp outn q4 qb4 dp4 dn4 resn4 vdd vss sar_seq_slice
+xslice3 q4 qb4 ck2lo ck3lo track outp outn q5 qb5 dp3 dn3 resn3 vdd vss sar_seq_slice
+xslice2 q5 qb5 ck2lo ck3lo track outp outn q6 qb6 dp2 dn2 resn2 vdd vss sar_seq_slice
+xslice1 q6 qb6 ck2lo ck3lo track outp outn q7 qb7 dp1 dn1 resn1 vdd vss sar_seq_slice
+xslice0 q7 qb7 ck2lo ck3lo track outp outn q8 qb8 dp0 dn0 resn0 vdd vss sar_seq_slice
 
 * CURRENT BIT RESOLVED
 * the rising edges of curhi and curlo and the fall of go are on the store path
@@ -49,9 +49,6 @@ xdone2 doneb done vdd vss sar_seq_inv wn=0.64 wp=1.26
 * go low once bit 0 is stored, which stops the loop.
 xgo curhi curlo done go vdd vss sar_seq_nor3
 xtrkinv track trackb vdd vss sar_seq_inv
-* clear, a copy of track for the sixteen bit rails, keeps their 35 fF of gates and
-* the lanes to them off the track port
-xclear trackb clear vdd vss sar_seq_inv
 xtrkdly trackb trackd vdd vss sar_seq_delay2
 xclkb go trackd clkcb vdd vss sar_seq_nand2 wn=1 wp=1
 xclk clkcb clkc vdd vss sar_seq_inv wn=1 wp=2
@@ -131,11 +128,11 @@ xpc y c m2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} p
 
 * BIT SLICE
 * token stage, its decode, bit register and the slice's share of the resolved logic
-.subckt sar_seq_slice qin qbin ck2 ck3 track clear outp outn q qb dp dn resn vdd vss
+.subckt sar_seq_slice qin qbin ck2 ck3 track outp outn q qb dp dn resn vdd vss
 xff qin ck2 ck3 track q qb vdd vss sar_seq_tspc
 xtok qbin q token vdd vss sar_seq_nor2 wn=0.64 wp=1
-xp token outp clear dp vdd vss sar_seq_rail
-xn token outn clear dn vdd vss sar_seq_rail
+xp token outp track dp vdd vss sar_seq_rail
+xn token outn track dn vdd vss sar_seq_rail
 * resn is taken from the bit rails in one gate. The series pull-ups only restore it
 * at clear, so they are small.
 xresn token dp dn resn vdd vss sar_seq_oai21
@@ -165,21 +162,21 @@ xqp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 
 * BIT RAIL
 * Static set-reset rail, set by token and its comparator output, held by its own output
-* and cleared by clear. It takes no ready, because the token moves only after both
+* and cleared by track. It takes no ready, because the token moves only after both
 * comparator outputs are back in reset. The set pair is at the width where the store
 * still leaves the loop faster than before (sequencer bench at ss).
-.subckt sar_seq_rail token out clear d vdd vss
+.subckt sar_seq_rail token out track d vdd vss
 xnout db out ms vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xntok ms token vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xnhold db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xptok mp token vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpout mp out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xphold db d mp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnclr d clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xntrk d track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xndb d db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * d drives the DAC driver and 20 fF of port and lane through two pull-ups in series, at
 * the widest that the slice row takes
-xpclr md clear vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xptrk md track vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xpdb d db md vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends
 

@@ -37,7 +37,7 @@ GROUPS = [
     ("comparator", "ready, outp and outn lanes", r"^(ready|outp|outn)$"),
     ("sequencer", "ck2, ck3 and their gates", r"^xseq\.(ck[23]b?(hi|lo)|enhi|xck[23](hi|lo)_)"),
     ("sequencer", "token stages", r"^xseq\.(q[b]?\d|xslice\d_xff_|xslice\d_token|xslice\d_xtok_)"),
-    ("sequencer", "set gates and bit registers", r"^xseq\.(xslice\d_x[pn]_|clear$)"),
+    ("sequencer", "set gates and bit registers", r"^xseq\.xslice\d_x[pn]_"),
     ("sequencer", "resn and the dp/dn lanes", r"^xseq\.(resn\d|xslice\d_xresn_)|^(dp|dn)\d$"),
     ("sequencer", "clkc generator and delay lines",
      r"^clkc$|^done$|^xseq\.(clkcb|go|god|trackb|trackd|curhi|curlo|doneb|xcur|xgo|xclk|xdacdly|xtrkdly|xdone)"),

@@ -122,7 +122,7 @@ pictures below from that GDS.
 | Cell | Size | Devices | Drawn as |
 |---|---|---|---|
 | sar_comparator | 15.05 x 27.05 um | 40 | Input pair of four 1.25 um fingers a side in the order A B B A B A A B with a shorted dummy at each end; latch, precharge and buffers mirrored about the centre line, twin nets on tracks of one height; ready XOR on the centre line |
-| sar_sequencer | 50.45 x 83.31 um | 420 | One bit slice (token stage, decode, two static bit rails, resolved gate) drawn once and placed eight times with abutting rails, four below and four above the clkc generator, which also gates the token clocks of each half |
+| sar_sequencer | 49.15 x 82.89 um | 418 | One bit slice (token stage, decode, two static bit rails, resolved gate) drawn once and placed eight times with abutting rails, four below and four above the clkc generator, which also gates the token clocks of each half |
 
 ![sar_comparator](doc/sar_comparator.png) ![sar_sequencer](doc/sar_sequencer.png)
 
