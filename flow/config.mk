@@ -30,10 +30,6 @@ export PLACE_DENSITY = 0.5
 export BUFFER_PORTS_ARGS = -outputs -buffer_cell sky130_fd_sc_hd__buf_1
 export POST_GLOBAL_PLACE_TCL = $(PROJECT_ROOT)/flow/ports.tcl
 
-# DELAY CELLS
-# The delay cells on dn[7:1] are kept through timing repair (flow/keep.tcl).
-export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep.tcl
-
 # CLOCK TREE
 # The tree is built on clk alone, of the smallest clock buffer and without dummy loads,
 # for its three sinks, and flow/clock.tcl then takes out the level of leaf buffers that

@@ -21,11 +21,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-# Track drives the clock buffers of both samplers and the clear gates of the sequencer,
-# about 20 um of gate, and 15 fF of wire.
+# Track drives the clock buffers of both samplers (8 fF), the clear gates of the
+# sequencer's token stages and bit rails with their drawn lanes (about 136 fF in the
+# extracted cell) and 15 fF of wire.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n dp[*] dn[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
-set_load 0.050 [get_ports track]
+set_load 0.160 [get_ports track]
 set_load 0.010 [get_ports {code[*] eoc timeout}]
 
 # CONVERSION RESULT

@@ -61,20 +61,12 @@ module sar_ctrl (
   assign capture    = (phase == 2'b10) && started;
   assign unfinished = !(dp[0] || dn[0]);
 
-  // The kit's clock gates in synthesis, a latch and a gate of the same function in
-  // simulation. dn[7:1] reach their registers through a delay cell each, because the
-  // second gate puts their clock edge about 0.1 ns after the first one's, which the
-  // hold check at the fast corner does not have.
-  logic [7:1] dn_high;
-
+  // the kit's clock gates in synthesis, a latch and a gate of the same function in simulation
 `ifdef SYNTHESIS
-  sky130_fd_sc_hd__dlygate4sd1_1 dn_delay [7:1] (.A(dn[7:1]), .X(dn_high));
   sky130_fd_sc_hd__dlclkp_1 capture_gate (.CLK(clk), .GATE(capture), .GCLK(capture_clock));
   sky130_fd_sc_hd__dlclkp_1 unfinished_gate (.CLK(capture_clock), .GATE(unfinished), .GCLK(unfinished_clock));
 `else
   logic capture_enabled, unfinished_enabled;
-
-  assign dn_high = dn[7:1];
 
   always_latch begin
     if (!clk) capture_enabled = capture;
@@ -102,7 +94,7 @@ module sar_ctrl (
 
   always_ff @(posedge unfinished_clock or negedge rst_n) begin
     if (!rst_n) held_dn_high <= 7'h7f;
-    else        held_dn_high <= dn_high;
+    else        held_dn_high <= dn[7:1];
   end
 
   // FORCING OF UNRESOLVED BITS
