@@ -205,3 +205,70 @@ extracted from their layouts unless marked otherwise.
        5.8 CPU-minutes; the row stands in the pending list with that figure.
      - ``make run`` on a clean clone and ``signoff sim signoff/sar_adc.toml dc_levels
        --corner tt``; row ``cpu_32_conversions`` of signoff/pending.
+
+Energy and CPU review
+---------------------
+
+The review of the energy and CPU plan, made with the core drawn, found five more cases.
+The figures are those of the runs named, with the comparator and sequencer extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The span that gives 2 Vpp at ff fails the start-up check at ss, where the two
+       levels come out about 181 codes apart against 184 +- 2.
+     - serious
+     - The span is 1.05 V with each top plate at its 27 fF budget, and the start-up
+       check expects 184 codes times the gain that conversions 9 and 10 of the same run
+       measure, within 0.8 to 1.2, with its +-2 code window.
+     - Row ``full_scale`` (``model.full_scale_v`` at least 2 V at tt, ss and ff);
+       ``startup`` at every corner (expected spread 180.5 and 182.3 codes at tt and ff,
+       180 and 182 measured); planted fault ``bootstrap_charge_off``;
+       ``test_short_full_scale_clips_the_end_levels`` (an ideal quantizer at 1.973 Vpp
+       scores 2 LSB) and ``test_spread_follows_the_measured_gain``.
+   * - R14
+     - The measures first named could not reach the energy targets.
+     - serious
+     - A C V squared count over every extracted net, grouped, stands beside the blocks'
+       supply power. The sequencer was redesigned from the largest groups down and the
+       comparator's pair and latch made lighter (doc/notes.rst, Energy).
+     - ``make energy`` (count against supply within 15 %: 1.05 and 1.11 before, see
+       doc/notes.rst for after) and ``power_blocks`` at tt. Rows ``power_macro`` (at
+       most 200 uW) and ``control_power`` (at most 40 uW) are unmet and stand in the
+       pending list with their three attempts.
+   * - R15
+     - The conversion at ss, -40 C already took 40.3 ns, and ready's load is on the loop
+       at both edges.
+     - moderate
+     - No energy change may lengthen it. The sign cycle, the longest bit cycle and the
+       last cycle are printed beside the conversion time.
+     - ``conversion`` at ss, -40 C and 105 C, default xtrtol: 40.30 ns before (sign
+       7.03, bit 5.63, last 2.62 ns) and 37.64 ns after (6.66, 5.06, 2.10 ns) with the
+       rails' clear on a copy of track; ``test_cycles_are_split_at_the_clkc_rises`` in
+       ``python/tests/test_conversion.py``.
+   * - R16
+     - Loosening the truncation tolerance gains nothing, and the plan undercounted the
+       model's parameter decks.
+     - moderate
+     - Fewer devices and nodes in the whole converter (the sequencer went from 500 to
+       418 devices), KLU in the block decks where it gave the same figures in less time,
+       model_agreement without the lag and noise decks that a held, noiseless level
+       cannot show, and the sizing tables without a .lib call. No tolerance changed.
+     - The per-check times in report.json and ``time bash .ci/run`` on a clean clone
+       (README, Continuous integration).
+   * - R17
+     - The control's 30 uW target was below its registers' floor.
+     - moderate
+     - The target is 40 uW. Two registers left the 64 MHz clock, the clock tree lost its
+       leaf buffers and the inputs their buffers, and dn[7:1] got a clock gate of their
+       own that opens only in a conversion that ran out of time.
+     - Row ``control_power`` on control_flow's OpenSTA power at tt, printed by group
+       (clock network, registers, ports, logic); every slack positive with the 5 %
+       derate.

@@ -248,10 +248,133 @@ Control
   hold at the fast corner on dn[7:1], whose clock now comes through two gates. Track on
   buf_2 left -0.024 ns. A delay cell on each of dn[7:1] fixes it, but timing repair took
   them out as buffers until flow/keep.tcl marked them.
-- The control now draws 38.2 uW at tt (clock network 8.3, registers 17.9, port buffers
-  5.6, logic 6.4 uW, of which 2.6 in the delay cells), with slacks of 0.601 and 0.540 ns
-  (setup and hold, slow) and 1.414 and 0.116 ns (fast), from ``signoff sim
-  signoff/sar_adc.toml control_flow`` on the routed netlist of commit 003bcd4.
+- That control drew 38.2 uW at tt with track at 50 fF (clock network 8.3, registers
+  17.9, port buffers 5.6, logic 6.4 uW, of which 2.6 in the delay cells), from
+  ``signoff sim signoff/sar_adc.toml control_flow`` on commit 003bcd4.
+- The redrawn sequencer clears its bit rails from track, and track now carries about
+  160 fF (samplers 8 fF, sequencer about 136 fF with its lanes, 15 fF of wire). Timed and
+  metered with that load, the control's track edge comes later, which gives dn[7:1]
+  their hold margin without the delay cells (0.204 ns at the fast corner), but track's
+  own switching takes 8.3 uW and the control draws 41.7 uW.
+
+Energy
+------
+
+``make energy`` counts each extracted net of the comparator and the sequencer in the
+metered converter of bench power_blocks at tt: its capacitance (drawn wiring and device
+terminals) times vdd times its rising swing in a conversion. The table below groups it,
+before the redesign (commit 5c9312f) and after (the final commit), in uW at 16 MS/s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Group
+     - Before
+     - After
+   * - comparator
+     - ready, outp and outn lanes
+     - 45.0
+     - 27.8
+   * - comparator
+     - input pair and latch
+     - 22.3
+     - 17.6
+   * - comparator
+     - output buffers
+     - 8.3
+     - 8.3
+   * - comparator
+     - ready XOR
+     - 2.3
+     - 2.3
+   * - sequencer
+     - ck2, ck3 and their buffers or gates
+     - 53.5
+     - 29.5
+   * - sequencer
+     - token stages
+     - 44.3
+     - 26.6
+   * - sequencer
+     - clkc generator and delay lines
+     - 40.4
+     - 27.0
+   * - sequencer
+     - resn and the dp/dn lanes
+     - 21.2
+     - 16.9
+   * - sequencer
+     - set gates and bit registers
+     - 19.2
+     - 7.3
+   * - sequencer
+     - trackb and other
+     - 7.8
+     - 0
+   * - comparator
+     - count against supply
+     - 78.0 / 70.3
+     - 56.0 / 52.1
+   * - sequencer
+     - count against supply
+     - 186.4 / 176.8
+     - 107.4 / 99.3
+
+The sequencer's set gates no longer take ready, since the token moves only after both
+comparator outputs are back in reset, so ready feeds four clock gates instead of
+sixteen NAND3 inputs and a lane through every slice. Each bit rail is a static AOI21
+held by its own output and cleared by track through a NOR2. ck2 and ck3 come from
+cross-coupled gates, whose feedback orders their edges, and they are gated by halves:
+the upper four stages are clocked until stage 4 is set and the lower four after it.
+The generator sits between bit 4 and bit 3, so each half has short clock lanes. The
+DAC delay line went, since store to the next clkc rise already takes more than 3 ns at
+ss, -40 C. The cell has 418 devices against 500. The comparator's pair is two 2 um
+fingers a side, its latch devices 1 um and its first buffer's PMOS 0.55 / 0.35 um,
+which switches at 0.67 to 0.72 V over tt, ss and ff at both temperature ends.
+
+- With the sequencer's clock gating and the generator above the slices, the upper
+  half's clock lanes still crossed the lower half (33 fF on ck2hi), so gating saved
+  1.5 uW on the clocks and cost 4.6 uW on ready. Moving the generator between bit 4 and
+  bit 3 fixed it.
+- The rail PMOS was 2 um in the netlist, but the slice row fits 1.68 um, and LVS failed.
+  A met3.2 violation came from clock via stacks 0.16 um from the vss lane in the
+  generator, and the metal4 ready pin was under the minimum area at 0.204 um2.
+- Clearing the rails from a copy of track made in the generator took their gates and
+  lanes off track, but dc_levels at ff read 2.29 LSB, 1.75 LSB with a 1 um pull-down in
+  the copy's inverter, against 0.93 LSB with the rails on track. The stronger pull-down
+  helping points at the copy's fall, which releases the rails' series pull-ups, but no
+  waveform was taken to show it. The rails stay on track, whose port carries about
+  160 fF with the samplers and wire, and the control is timed and metered with that
+  load.
+- dc_levels at ff reads 0.93 LSB with the redesigned core, where the old core read
+  0 LSB at the same span. The loop without its DAC delay line is fastest at ff, which
+  may leave the top plates least settled there, but this was not measured. The row is
+  met with little margin.
+- In the comparator, removing the dip/din precharge devices left the losing side
+  lower at the next decision, and decisions alternated near the trip point, so they
+  stay at 0.42 um. A 1.6 / 0.8 um XOR with a 0.64 um latch precharge made the
+  conversion 42.6 ns at ss, -40 C, and a 2 x 1.5 um tail 40.53 ns, so both went back.
+- The 2 um fingers' bottom edge moved down, and LVS merged inn with dip, din and tail
+  through the gate track's via pad, so the c1 tracks were lowered by 0.06 to 0.18 um.
+  With A B B A the inner fingers' tail stubs overlapped the latch sources, so the tail
+  track now lies below the drain tracks.
+- The comparator's mismatch offset sigma rose from 7.8 mV (schematic, 20 samples) to
+  11.9 mV (extracted, 20 samples) because the layout split each side of the pair into
+  four 1.25 um fingers while the schematic held one 5 um device. The kit draws a
+  threshold for each device and widens it for narrow ones, so four narrow fingers spread
+  more than one wide device of the same area. An operating-point Monte Carlo of 400
+  samples gave 7.6 mV for one 5 um device and 11.1 mV for four 1.25 um fingers, and
+  10.9 mV for the new two 2 um fingers. The extracted wiring of dip/din and of the latch
+  nodes agrees within 0.02 fF, so it adds no offset. The schematic now has one instance
+  a finger, and the 20 extracted samples give 8.0 mV, within the spread of a 20-sample
+  estimate of about 11 mV.
+- The comparator bench's ramp spans +-24 mV, and an offset beyond it read as the ramp's
+  end. It now prints nan there.
+- With full scale above 2 Vpp the end levels of dc_levels read codes 1 and 254, and
+  the endpoint fit leaves up to about 0.97 LSB of quantization error on an ideal
+  quantizer, depending on its offset. The dc_levels row therefore has less margin than
+  its 0 LSB before the span change suggests.
 
 Records
 -------
