@@ -250,8 +250,8 @@ The figures are those of the runs named, with the comparator and sequencer extra
      - No energy change may lengthen it. The sign cycle, the longest bit cycle and the
        last cycle are printed beside the conversion time.
      - ``conversion`` at ss, -40 C and 105 C, default xtrtol: 40.30 ns before (sign
-       7.03, bit 5.63, last 2.62 ns) and 37.64 ns after (6.66, 5.06, 2.10 ns) with the
-       rails' clear on a copy of track; ``test_cycles_are_split_at_the_clkc_rises`` in
+       7.03, bit 5.63, last 2.62 ns) and 37.51 ns after (6.65, 5.03, 2.08 ns);
+       ``test_cycles_are_split_at_the_clkc_rises`` in
        ``python/tests/test_conversion.py``.
    * - R16
      - Loosening the truncation tolerance gains nothing, and the plan undercounted the

@@ -351,6 +351,11 @@ which switches at 0.67 to 0.72 V over tt, ss and ff at both temperature ends.
   0 LSB at the same span. The loop without its DAC delay line is fastest at ff, which
   may leave the top plates least settled there, but this was not measured. The row is
   met with little margin.
+- Driving clkc straight from a NOR3 of the resolved signals, without go, clkcb and the
+  clkc inverter, saved 5.5 uW in the sequencer and 2 ns of conversion at ss, -40 C,
+  but dc_levels at tt read 1.012 LSB and one conversion at ff timed out. clkc then
+  rises two gates sooner after the token moves, which likely leaves the DAC less time
+  to settle; the change was not kept.
 - In the comparator, removing the dip/din precharge devices left the losing side
   lower at the next decision, and decisions alternated near the trip point, so they
   stay at 0.42 um. A 1.6 / 0.8 um XOR with a 0.64 um latch precharge made the
