@@ -40,70 +40,70 @@ window is forced (the first one to 1, the rest to 0) and timeout is raised.
 ## Results
 
 The figures below come from the sign-off runs that `.ci/run` made on a clean clone of
-commit 1c7dcd9 (`signoff run signoff/sar_core.toml` and `signoff run
-signoff/sar_adc.toml`, 8 cores). The commits after it change documents, plots and
-the post scripts' shared code, and a clean-clone run of commit 4c97206 gave the same
-figures. Both verdicts are `SIGNOFF PASS`. In every bench the comparator and the sequencer are
-simulated as Magic extracts them from layout/core.tcl (capacitance only), and the
-sampler and the CDAC from their schematics, since only the core is drawn. "Extracted"
-marks such a run, "model" the real-number model with its parameters from block
-simulations at the same corner, and "RTL" and "routed" the control's logic simulation
-and its routed netlist. doc/datasheet.md has every row with its minimum, typical and
-maximum.
+commit 3bbc25b (`signoff run signoff/sar_core.toml` and `signoff run
+signoff/sar_adc.toml`, 8 cores). sar_core ends in `SIGNOFF PASS`. sar_adc ends in
+`SIGNOFF OPEN`, because the project's rows power_macro and control_power are missed and
+stand in signoff/pending with their attempts; every row of the specification is met.
+In every bench the comparator and the sequencer are simulated as Magic extracts them
+from layout/core.tcl (capacitance only), and the sampler and the CDAC from their
+schematics, since only the core is drawn. "Extracted" marks such a run, "model" the
+real-number model with its parameters from block simulations at the same corner, and
+"RTL" and "routed" the control's logic simulation and its routed netlist.
+doc/datasheet.md has every row with its minimum, typical and maximum.
 
 | Row | Limit | Figure (corner) | Source |
 |---|---|---|---|
-| function_typical, DC levels at tt | <= 1 LSB | 0 LSB | extracted |
-| dc_levels, 32 DC levels after an endpoint fit | <= 1 LSB | 0 (tt), 0.65 (ss), 1 (ff) LSB | extracted |
+| function_typical, DC levels at tt | <= 1 LSB | 0.58 LSB | extracted |
+| dc_levels, 32 DC levels after an endpoint fit | <= 1 LSB | 0.58 (tt), 0.79 (ss), 0.93 (ff) LSB | extracted |
 | startup, bad conversions after a supply ramp | 0 | 0 at tt, ss, ff | extracted |
-| conversion_time, track falling to done | <= 45 ns | 40.3 ns (ss, -40 C), 37.7 ns (ss, 105 C) | extracted |
+| conversion_time, track falling to done | <= 45 ns | 37.5 ns (ss, -40 C), 34.7 ns (ss, 105 C) | extracted |
 | dnl, from measured bit weights | <= 0.5 LSB | 0.020 (tt), 0.022 (ss), 0.020 (ff) LSB | extracted (comparator load) |
-| dnl_mismatch, 20 samples | <= 0.5 LSB | 0.069 LSB worst | extracted (comparator load) |
-| sampling_error, 15 ns track, full-scale steps | <= 2.2 mV | 0.53 (tt), 0.44 (ss), 0.61 (ff) mV | extracted (comparator load) |
-| noise, input-referred at 105 C | <= 1.5 mV rms | 0.64 (tt), 0.63 (ss), 0.65 (ff) mV, estimate from .noise | extracted |
-| sndr, near-Nyquist -1 dBFS sine | >= 43.5 dB | 48.46 (tt), 48.55 (ss), 48.47 (ff) dB | model |
-| power at tt, 16 MS/s, -1 dBFS sine | <= 300 uW | 297.0 uW (288.3 supply, 8.6 references) | extracted |
-| model_agreement, 32 DC levels | <= 1 LSB | 0 (tt), 1 (ss), 1 (ff) LSB | model and extracted |
-| comparator_offset, sigma of 20 samples (stretch) | reported | 11.9 mV | extracted |
-| rate_25msps, DC levels at 25 MS/s (stretch) | <= 1 LSB | 0 LSB (tt) | extracted |
-| sfdr (stretch) | >= 60 dB | 67.1 (tt), 63.5 (ss), 67.1 (ff) dB | model |
+| dnl_mismatch, 20 samples | <= 0.5 LSB | 0.070 LSB worst | extracted (comparator load) |
+| sampling_error, 15 ns track, full-scale steps | <= 2.2 mV | 0.54 (tt), 0.45 (ss), 0.61 (ff) mV | extracted (comparator load) |
+| noise, input-referred at 105 C | <= 1.5 mV rms | 0.69 (tt), 0.67 (ss), 0.70 (ff) mV, estimate from .noise | extracted |
+| sndr, near-Nyquist -1 dBFS sine | >= 43.5 dB | 48.50 (tt), 48.53 (ss), 48.42 (ff) dB | model |
+| power at tt, 16 MS/s, -1 dBFS sine | <= 300 uW | 205.3 uW | extracted |
+| model_agreement, 32 DC levels | <= 1 LSB | 1 (tt), 0 (ss), 1 (ff) LSB | model and extracted |
+| comparator_offset, sigma of 20 samples (stretch) | reported | 8.0 mV | extracted |
+| rate_25msps, DC levels at 25 MS/s (stretch) | <= 1 LSB | 1.008 LSB (tt), missed | extracted |
+| sfdr (stretch) | >= 60 dB | 66.8 (tt), 63.2 (ss), 67.3 (ff) dB | model |
 | control_bench | 0 failures | 0 | RTL around the model |
 | control_reset | 0 unknown outputs | 0 | RTL |
 | control_routing | 0 violations | 0 | routed |
-| control_setup_slow, control_hold_slow | >= 0 ns | 0.798, 0.450 ns | routed |
-| control_setup_fast, control_hold_fast | >= 0 ns | 1.512, 0.074 ns | routed |
+| control_setup_slow, control_hold_slow | >= 0 ns | 0.228, 0.640 ns | routed |
+| control_setup_fast, control_hold_fast | >= 0 ns | 1.272, 0.204 ns | routed |
 | sequencer_order (project row) | 0 | 0 at tt, ss, ff | extracted |
 | clkc_after_switch_off (project row) | 0 | 0 at ss, -40 C and 105 C | extracted |
 | reset_clears_rails (project row) | 0 | 0 at tt, ss, ff | extracted |
-| sampling_error_slow (project row) | <= 2.2 mV | 0.44 (ss, -40 C), 0.45 (ss, 105 C) mV | extracted (comparator load) |
-| sampler_stress (project row) | <= 1.95 V | 1.911 (tt), 1.918 (ss), 1.930 (ff) V | extracted (comparator load) |
+| sampling_error_slow (project row) | <= 2.2 mV | 0.45 (ss, -40 C and 105 C) mV | extracted (comparator load) |
+| sampler_stress (project row) | <= 1.95 V | 1.920 (tt), 1.927 (ss), 1.930 (ff) V | extracted (comparator load) |
+| full_scale (project row) | >= 2 V | 2.030 (tt), 2.043 (ss), 2.013 (ff) V | model's weights deck, extracted |
 | control_gate_level (project row) | 0 failures | 0 | routed, unit cell delays |
-| comparator_systematic_offset (sar_core) | <= 1 mV | 0.36 (tt), 0.24 (ss), 0.48 (ff) mV, nominal matching | extracted |
+| control_power (project row) | <= 40 uW | 41.7 uW, missed | routed |
+| power_macro (project row) | <= 200 uW | 205.3 uW (tt), missed | extracted |
+| comparator_systematic_offset (sar_core) | <= 1 mV | 0.22 (tt), 0.16 (ss), 0.26 (ff) mV, nominal matching | extracted |
 | sequencer_order (sar_core) | 0 | 0 at tt, ss, ff | extracted |
 
 The planted faults are caught in the same runs: done_three_cycles_early by
 function_typical, bootstrap_charge_off by startup, sampler_switch_minimum_width (the
-sampling switch drawn at 0.42 um) by sndr at 36.4 dB at ss and 43.4 dB at tt, and
-forced_bit_zero (the first unresolved bit forced to 0) by control_bench with
-7 failures; in sar_core the layout fault latch_node_detour by
+sampling switch drawn at 0.42 um) by sndr, and forced_bit_zero (the first unresolved bit
+forced to 0) by control_bench; in sar_core the layout fault latch_node_detour by
 comparator_systematic_offset.
 
-The model and the transistors differ on one level at ss (54 against 55) and one at ff
-(62 against 63), both in the lower quarter, and agree on all 32 at tt. In that run full
-scale at ff was 1.982 Vpp from the model's weights deck, and dc_levels met its limit at
-ff with no margin, its outer levels one code outward. The reference span is now 1.05 V
-and each top plate carries its whole 27 fF budget in every bench. With them the model's
-weights deck gives 2.0212 Vpp at tt, 2.0360 at ss and 2.0017 at ff (row full_scale).
-dc_levels reads 0.643 LSB at tt, 0.706 at ss and 0 at ff: with full scale above 2 Vpp the
-levels at the middles of codes 0 and 255 read 1 and 254, and the endpoint fit leaves
-the quantization of the other levels, 0.573 LSB for an ideal quantizer of 2.0212 Vpp.
-model_agreement reads 1 LSB at ss (level 6, model 46 against 47) and 0 at ff, and the
-start-up bench at ss reads its two levels 180 codes apart at a measured gain of 0.981,
-which its check now expects. These are single runs (`signoff sim signoff/sar_adc.toml
-BENCH --corner CORNER`) of commit 90dcdd6 and, for dc_levels at tt and ss and
-model_agreement, of commit 01475db. The control draws about 54 uW more
-than the power row counts (OpenSTA at tt on its routed netlist), so the converter with
-its control takes about 351 uW (pending row power_split).
+With full scale above 2 Vpp the levels at the middles of codes 0 and 255 read 1 and 254
+or 2 and 253, and the endpoint fit leaves the quantization of the other levels, so
+dc_levels and the 25 MS/s row read 0.58 to 1.01 LSB on codes within a code of ideal.
+The start-up bench's two levels come out 180 to 182 codes apart, which its check
+expects from the gain that the same run measures.
+
+Bench power_blocks at tt (`signoff sim signoff/sar_adc.toml power_blocks --corner tt`,
+commit 3bbc25b) splits the 205.5 uW as samplers 9.5, CDAC drivers 27.4, references and
+vcm 8.8, comparator 52.1, sequencer 99.3 and the bench's track buffer 8.4 uW. Before
+the redesign for energy the comparator drew 70.3 and the sequencer 176.8 uW, and the
+macro 296.9 uW. `make energy` prints each block's count of C V squared by group beside
+its supply power (doc/notes.rst, Energy, has the table before and after); it reads
+1.08 times the supply power for both blocks. The control draws 41.7 uW more, of which
+8.3 uW drive track, so the converter with its control takes about 239 uW.
 
 `make fft` (eight runs of 16 conversions at tt, extracted core, default xtrtol,
 41 CPU-minutes, 21 minutes at two runs at a time) gave SNDR 48.4 dB, SFDR 57.9 dB and
@@ -121,7 +121,7 @@ pictures below from that GDS.
 
 | Cell | Size | Devices | Drawn as |
 |---|---|---|---|
-| sar_comparator | 15.05 x 27.05 um | 40 | Input pair of four 1.25 um fingers a side in the order A B B A B A A B with a shorted dummy at each end; latch, precharge and buffers mirrored about the centre line, twin nets on tracks of one height; ready XOR on the centre line |
+| sar_comparator | 15.05 x 27.05 um | 36 | Input pair of two 2 um fingers a side in the order A B B A with a shorted dummy at each end; latch, precharge and buffers mirrored about the centre line, twin nets on tracks of one height; ready XOR on the centre line |
 | sar_sequencer | 49.15 x 82.89 um | 418 | One bit slice (token stage, decode, two static bit rails, resolved gate) drawn once and placed eight times with abutting rails, four below and four above the clkc generator, which also gates the token clocks of each half |
 
 ![sar_comparator](doc/sar_comparator.png) ![sar_sequencer](doc/sar_sequencer.png)
@@ -177,6 +177,26 @@ and the forcing of unresolved bits, timeout and eoc are decoded behind it. The t
 budget left to it is 46.875 - 45 = 1.875 ns at 64 MHz, and this is what the flow's
 constraint on dp/dn (45 ns after track falls, read three cycles later) holds.
 
+Only the two phase registers and the clock gate run at 64 MHz. The register that marks
+the first conversion after reset is clocked by the fall of phase[1], eoc is track
+gated by a flag that the first reported code sets, and dn[7:1], which only locate the
+first unresolved bit of a conversion that ran out of time, sit behind a second clock
+gate that opens only while bit 0 is unresolved. The clock tree is one clkbuf_1
+(flow/clock.tcl takes out the leaf buffers that CTS adds), and only the outputs have
+port buffers. control_flow prints the power at tt by group:
+
+| Group | uW |
+|---|---|
+| clock network (clock buffer and both clock gates) | 8.3 |
+| registers | 18.1 |
+| port buffers, the track driver among them | 11.3 |
+| other logic | 4.1 |
+| total | 41.7 |
+
+Track carries about 160 fF (the samplers, the sequencer's clear gates and lanes, and
+wire), and its switching alone is 8.3 uW. With the 50 fF that the plan assumed the same
+control drew 38.2 uW; the row control_power (at most 40 uW) is pending.
+
 | Bench | What it does |
 |---|---|
 | control_bench (tb/sar_ctrl_tb.sv) | The control around the model with ideal parameters: every reported code against the model's rails and against the ideal quantization of the held input, the track and eoc cadence edge by edge, eoc low for the first conversion, four stalls on thresholds forced and flagged, reset 20 ns into a conversion, overrange inputs |
@@ -217,21 +237,27 @@ tables` (gm/ID, switch resistance and gate-delay tables from ngspice sweeps, and
 error budget), `make stimulus` (regenerates the bench stimulus files), `make test`
 (pytest alone).
 
-Times measured in that CI run on the 8-core machine, with one other simulation on it:
-the whole of `.ci/run` took 29.6 minutes (172 CPU-minutes), of which sar_core took
-under a minute, the sar_adc spec check 21.8 minutes and its four planted faults 6.4.
-The same on clean clones of commits 26ff88a and 4c97206, alone on the machine, gave the
-same figures in 35.0 and 34.6 minutes (207 and 206 CPU-minutes; spec 25.9 and 24.8,
-faults 7.1 and 7.6), so a run lies near or somewhat over the 30 minutes that CI aims
-at.
-`make check` gives signoff two workers a core, so that the long whole-converter runs
-start early. A 32-conversion whole-converter run (dc_levels at tt, extracted core)
-takes 5.8 CPU-minutes (`signoff sim signoff/sar_adc.toml dc_levels --corner tt`,
-with about four other simulations on the machine), against a 4 CPU-minute target: the
-control's d_cosim makes ngspice take about 2.5 times as many timepoints, which the
-decks that measure codes and power partly win back with xtrtol 4 (doc/notes.rst), and
-the row stands in the pending list. The model's parameter bench takes 2.5 to
-3 CPU-minutes a corner, and a block deck 10 seconds to 2 minutes of one core.
+The clean-clone `.ci/run` of commit 3bbc25b, alone on the 8-core machine, took
+31.0 minutes and 195.7 CPU-minutes (user 193.9, system 1.8, from `time bash .ci/run`).
+Its checks took, from each report.json (wall seconds):
+
+| Configuration | lock | drc | lvs | pex | spec | faults |
+|---|---|---|---|---|---|---|
+| sar_core | 0.4 | 8.2 | 3.2 | 3.2 | 35.1 | 24.5 |
+| sar_adc | 0.1 | | | | 1398.3 | 389.9 |
+
+The rest, about 3 minutes, is the layout, the sizing tables and pytest. Earlier clean
+runs took 167 to 207 CPU-minutes, so the whole of CI is still well above the
+120 CPU-minutes that a two-core machine allows (pending row ci_cpu). `make check` gives
+signoff two workers a core, so that the long whole-converter runs start early. A
+32-conversion whole-converter run (dc_levels at tt, extracted core) took 485 CPU-seconds
+with the redesigned sequencer against 689 before, on a machine running five other
+simulations (`signoff sim signoff/sar_adc.toml dc_levels --corner tt`), against a
+4 CPU-minute target (pending row cpu_32_conversions). The control's d_cosim makes
+ngspice take about 2.5 times as many timepoints, which the decks that measure codes and
+power partly win back with xtrtol 4 (doc/notes.rst). The model's parameter bench takes
+2.5 to 3 CPU-minutes a corner for the model row and about 1.5 for model_agreement, and a
+block deck 10 seconds to 2 minutes of one core.
 
 ## Layout of the repository
 

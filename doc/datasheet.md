@@ -67,57 +67,64 @@ the slow corner's other temperature name it.
 ## Performance
 
 Every row of the specification and of the project, from the sign-off run that `.ci/run`
-made on a clean clone of commit 1c7dcd9 (`signoff run signoff/sar_adc.toml`; the table
-is typed by python/jarasyncsar/datasheet.py from that run's spec/values.csv; a
-clean-clone run of commit 4c97206 gave the same values). Min and max
-are over the corners or samples in the Conditions column, and Typ is the tt value. The
-control's rows come from one run each, with no corner.
+made on a clean clone of commit 3bbc25b (`signoff run signoff/sar_adc.toml`; the table
+is typed by python/jarasyncsar/datasheet.py from that run's spec/values.csv). Min and
+max are over the corners or samples in the Conditions column, and Typ is the tt value.
+The control's rows come from one run each, with no corner. The run ends in `SIGNOFF
+OPEN`: the project's rows control_power and power_macro are missed and stand in the
+pending list, and the stretch row rate_25msps is missed by 0.008 LSB.
 
 | Row | Figure | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | dc_levels.max_error_lsb | tt |  | 0 |  | <= 1 | LSB | extracted |
-| dc_levels | dc_levels.max_error_lsb | tt, ss, ff | 0 | 0 | 1 | <= 1 | LSB | extracted |
+| function_typical | dc_levels.max_error_lsb | tt |  | 0.5765 |  | <= 1 | LSB | extracted |
+| dc_levels | dc_levels.max_error_lsb | tt, ss, ff | 0.5765 | 0.5765 | 0.9294 | <= 1 | LSB | extracted |
 | startup | startup.bad_conversions | tt, ss, ff | 0 | 0 | 0 | <= 0 | conversions | extracted |
-| conversion_time | conversion.time_ns | ss at -40 C, ss at 105 C | 37.7 |  | 40.3 | <= 45 | ns | extracted |
-| dnl | dac_weights.max_dnl_lsb | tt, ss, ff | 0.0202 | 0.02044 | 0.02234 | <= 0.5 | LSB | extracted (comparator load) |
-| dnl_mismatch | dac_weights.max_dnl_lsb | tt, 20 mismatch samples | 0.01176 |  | 0.06944 | <= 0.5 | LSB | extracted (comparator load) |
-| sampling_error | sampling.error_mv | tt, ss, ff | 0.4425 | 0.527 | 0.6109 | <= 2.2 | mV | extracted (comparator load) |
-| noise | noise.input_noise_mv | tt at 105 C, ss at 105 C, ff at 105 C | 0.6339 | 0.641 | 0.6458 | <= 1.5 | mV | extracted |
-| sndr | model.sndr_db | tt, ss, ff | 48.46 | 48.46 | 48.55 | >= 43.5 | dB | model |
-| power | power.power_uw | tt |  | 297 |  | <= 300 | uW | extracted |
-| model_agreement | model_agreement.max_difference_lsb | tt, ss, ff | 0 | 0 | 1 | <= 1 | LSB | model and extracted |
-| comparator_offset | comparator.offset_mv | tt, sigma of 20 samples |  | 11.93 |  | reported | mV | extracted |
-| rate_25msps | dc_levels_25msps.max_error_lsb | tt |  | 0 |  | <= 1 | LSB | extracted |
-| sfdr | model.sfdr_db | tt, ss, ff | 63.47 | 67.11 | 67.12 | >= 60 | dB | model |
+| conversion_time | conversion.time_ns | ss at -40 C, ss at 105 C | 34.66 |  | 37.51 | <= 45 | ns | extracted |
+| dnl | dac_weights.max_dnl_lsb | tt, ss, ff | 0.01981 | 0.02001 | 0.02167 | <= 0.5 | LSB | extracted (comparator load) |
+| dnl_mismatch | dac_weights.max_dnl_lsb | tt, 20 mismatch samples | 0.01171 |  | 0.06958 | <= 0.5 | LSB | extracted (comparator load) |
+| sampling_error | sampling.error_mv | tt, ss, ff | 0.4528 | 0.5425 | 0.6083 | <= 2.2 | mV | extracted (comparator load) |
+| noise | noise.input_noise_mv | tt at 105 C, ss at 105 C, ff at 105 C | 0.6748 | 0.6876 | 0.7003 | <= 1.5 | mV | extracted |
+| sndr | model.sndr_db | tt, ss, ff | 48.42 | 48.5 | 48.53 | >= 43.5 | dB | model |
+| power | power.power_uw | tt |  | 205.3 |  | <= 300 | uW | extracted |
+| model_agreement | model_agreement.max_difference_lsb | tt, ss, ff | 0 | 1 | 1 | <= 1 | LSB | model and extracted |
+| comparator_offset | comparator.offset_mv | tt, sigma of 20 samples |  | 8.006 |  | reported | mV | extracted |
+| rate_25msps | dc_levels_25msps.max_error_lsb | tt |  | 1.008 |  | <= 1 | LSB | extracted |
+| sfdr | model.sfdr_db | tt, ss, ff | 63.21 | 66.84 | 67.25 | >= 60 | dB | model |
 | control_bench | control_bench.failures | one run |  | 0 |  | <= 0 | failures | model (RTL) |
 | control_reset | control_reset.unknown_outputs | one run |  | 0 |  | <= 0 | outputs | RTL |
 | control_routing | control_flow.route_violations | one run |  | 0 |  | <= 0 | violations | routed control |
-| control_setup_slow | control_flow.setup_slack_slow_ns | one run |  | 0.798 |  | >= 0 | ns | routed control |
-| control_hold_slow | control_flow.hold_slack_slow_ns | one run |  | 0.45 |  | >= 0 | ns | routed control |
-| control_setup_fast | control_flow.setup_slack_fast_ns | one run |  | 1.512 |  | >= 0 | ns | routed control |
-| control_hold_fast | control_flow.hold_slack_fast_ns | one run |  | 0.074 |  | >= 0 | ns | routed control |
+| control_setup_slow | control_flow.setup_slack_slow_ns | one run |  | 0.228 |  | >= 0 | ns | routed control |
+| control_hold_slow | control_flow.hold_slack_slow_ns | one run |  | 0.64 |  | >= 0 | ns | routed control |
+| control_setup_fast | control_flow.setup_slack_fast_ns | one run |  | 1.272 |  | >= 0 | ns | routed control |
+| control_hold_fast | control_flow.hold_slack_fast_ns | one run |  | 0.204 |  | >= 0 | ns | routed control |
 | sequencer_order | sequencer.bad_stores | tt, ss, ff | 0 | 0 | 0 | <= 0 | stores | extracted |
 | clkc_after_switch_off | conversion.clkc_before_switch_off | ss at -40 C, ss at 105 C | 0 |  | 0 | <= 0 | conversions | extracted |
 | reset_clears_rails | startup.rails_in_reset | tt, ss, ff | 0 | 0 | 0 | <= 0 | rails | extracted |
-| sampling_error_slow | sampling.error_mv | ss at -40 C, ss at 105 C | 0.4425 |  | 0.4498 | <= 2.2 | mV | extracted (comparator load) |
-| sampler_stress | sampling.stress_peak_v | tt, ss, ff | 1.911 | 1.911 | 1.93 | <= 1.95 | V | extracted (comparator load) |
+| sampling_error_slow | sampling.error_mv | ss at -40 C, ss at 105 C | 0.4505 |  | 0.4528 | <= 2.2 | mV | extracted (comparator load) |
+| sampler_stress | sampling.stress_peak_v | tt, ss, ff | 1.92 | 1.92 | 1.93 | <= 1.95 | V | extracted (comparator load) |
+| full_scale | model.full_scale_v | tt, ss, ff | 2.013 | 2.03 | 2.043 | >= 2 | V | model |
 | control_gate_level | control_flow.gate_level_failures | one run |  | 0 |  | <= 0 | failures | routed control |
+| control_power | control_flow.power_uw | one run |  | 41.7 |  | <= 40 | uW | routed control |
+| power_macro | power.power_uw | tt |  | 205.3 |  | <= 200 | uW | extracted |
 
 Other figures of the same run:
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Full scale, model's weights deck (Vpp) | 1.999 | 2.012 | 1.982 | extracted |
-| Full scale, CDAC and comparator alone (Vpp) | 2.010 | 2.021 | 1.995 | extracted (comparator load) |
-| Comparator offset, nominal matching (mV) | -0.35 | -0.25 | -0.45 | extracted |
-| Sampler lag of the held sample at mid scale (ps) | 229 | 421 | 189 | extracted (comparator load) |
-| Sampler turn-off after track falls (ns) | 0.130 | 0.165 | 0.111 | extracted (comparator load) |
-| Loop with the comparator, track falling to done (ns) | 28.8 | 39.7 | 23.0 | extracted |
+| Full scale, model's weights deck (Vpp) | 2.030 | 2.043 | 2.013 | extracted |
+| Full scale, CDAC and comparator alone (Vpp) | 2.048 | 2.057 | 2.035 | extracted (comparator load) |
+| Comparator offset, nominal matching (mV) | 0.22 | 0.16 | 0.26 | extracted |
+| Sampler lag of the held sample at mid scale (ps) | 227 | 421 | 188 | extracted (comparator load) |
+| Sampler turn-off after track falls (ns) | 0.131 | 0.165 | 0.111 | extracted (comparator load) |
+| Loop with the comparator, track falling to done (ns) | 26.1 | 36.7 | 20.5 | extracted |
 | SNDR, interleaved 128-point transistor record (dB) | 48.4 | | | extracted |
 
-Full scale at ff is short of 2 Vpp by 0.9 %, so a 2 Vpp input clips by about 1 LSB at
-each end there. The -1 dBFS sine of the sndr row does not. The transistor record comes
-from `make fft` (below), not from the sign-off run.
+The reference span of 1.05 V gives at least 2 Vpp at every corner with each top plate
+at its 27 fF budget, so the end levels of dc_levels no longer clip. The endpoint fit
+then leaves the quantization of the other levels, which is why dc_levels reads 0.58 to
+0.93 LSB on codes that are otherwise ideal to within a code. The transistor record
+comes from `make fft` (below), not from the sign-off run, and is from the core before
+its redesign for energy.
 
 The Source column says what was simulated. Only the comparator and the sequencer are
 drawn, so "extracted" is a run in which they are simulated as Magic extracts them from
@@ -154,12 +161,12 @@ eoc is high. eoc stays low for the first conversion after reset release.
 | Clock frequency, 4 fs | 0.167 | 64 | 100 | MHz | |
 | Track window, one clock cycle | | 15.6 | | ns | at 64 MHz |
 | Sampler turn-off after track falls | 0.111 (ff) | 0.130 | 0.165 (ss) | ns | extracted (comparator load) |
-| Track falling to done | 23.0 (ff) | 28.8 | 40.3 (ss, -40 C) | ns | extracted (sequencer bench at tt and ff, conversion bench at ss) |
+| Track falling to done | 20.5 (ff) | 26.1 | 37.5 (ss, -40 C) | ns | extracted (sequencer bench at tt and ff, conversion bench at ss) |
 | Track falling to the capture edge | | 46.875 | | ns | three clock cycles |
 | eoc high | | 15.6 | | ns | one clock cycle |
 
 At 25 MS/s (100 MHz clock) the window is 10 ns and the capture edge comes 30 ns after
-track falls; the stretch row rate_25msps holds at tt (0 LSB on the 32 DC levels), and
+track falls; the stretch row rate_25msps reads 1.008 LSB at tt on the 32 DC levels (missed by 0.008 LSB, pending), and
 the other corners were not run there.
 
 ## Lowest sample rate
@@ -188,18 +195,17 @@ commit 1c7dcd9.
 
 ## Comparator regeneration and timeout window
 
-The comparator regenerates with a time constant of 55 ps at tt, 178 ps at ss and 41 ps
+The comparator regenerates with a time constant of 67 ps at tt, 232 ps at ss and 47 ps
 at ff (the model's parameter bench, extracted comparator, in the sign-off run named
-above). At ss, -40 C and 1.71 V the regeneration bench (`signoff sim
-signoff/sar_adc.toml regeneration --corner ss` on commit a6a51de, whose drawn
-comparator is the present one, extracted core, gates nothing) gave
-decisions of 1.74, 2.13, 2.54 and 2.95 ns at 1 mV, 100 uV, 10 uV and 1 uV of input, a
-time constant of 176 ps.
+above). At tt the regeneration bench (`signoff sim signoff/sar_adc.toml regeneration
+--corner tt` on the redrawn comparator with the sequencer before its redesign as its load, extracted core, gates nothing) gave decisions of
+1.09, 1.25, 1.40 and 1.56 ns at 1 mV, 100 uV, 10 uV and 1 uV of input, a time constant
+of 67 ps.
 
-A conversion ends 40.3 ns after track falls there, and the control reads the bits
+A conversion ends 37.5 ns after track falls at ss, -40 C, and the control reads the bits
 46.875 ns after track falls, with dp/dn constrained to arrive by 45 ns. A decision may
-therefore take about 4.7 ns longer than usual, which only an input within about 5 fV of
-a threshold needs. Such a conversion is not lost: the control forces the unresolved bits
+therefore take about 7 ns longer than usual, which only an input within a few fV of a
+threshold needs. Such a conversion is not lost: the control forces the unresolved bits
 (the first to 1, the rest to 0), which is within 1 LSB of the input, and raises
 timeout with the code.
 
@@ -223,27 +229,30 @@ about 40 uA reach the sources). The supply draws 160 uA on average with peaks of
 
 At tt, 1.8 V, 27 C and 16 MS/s with a -1 dBFS sine near Nyquist. The macro's blocks were
 measured with an ammeter in each block's supply (bench power_blocks, `signoff sim
-signoff/sar_adc.toml power_blocks --corner tt`, comparator and sequencer extracted, 8
-conversions). The control's power comes from OpenSTA at the tt Liberty on its routed
-netlist and parasitics, with the activity of its gate-level testbench (bench
-control_flow).
+signoff/sar_adc.toml power_blocks --corner tt` on commit 3bbc25b, comparator and
+sequencer extracted, 8 conversions). The control's power comes from OpenSTA at the tt
+Liberty on its routed netlist and parasitics, with the activity of its gate-level
+testbench (bench control_flow).
 
 | Block | Power (uW) |
 |---|---|
-| Samplers, both sides | 9.6 |
-| CDAC drivers | 27.2 |
-| References and vcm | 8.6 |
-| Comparator | 70.3 |
-| Sequencer | 176.8 |
-| Bench track buffer | 4.3 |
-| Macro, as the power row counts it | 296.9 |
-| Control (estimate, OpenSTA) | 54.2 |
-| Macro with its control | 351 |
+| Samplers, both sides | 9.5 |
+| CDAC drivers | 27.4 |
+| References and vcm | 8.8 |
+| Comparator | 52.1 |
+| Sequencer | 99.3 |
+| Bench track buffer | 8.4 |
+| Macro, as the power row counts it | 205.5 |
+| Control (OpenSTA, track switching included) | 41.7 |
+| Macro with its control, track counted once | 238.8 |
 
 The power row of the specification (at most 300 uW) holds the transistor macro and is
-met. With its control the converter draws about 351 uW. The comparator and the
-sequencer draw most of it, in the drawn wiring of ready, outp, outn and the sequencer's
-clocks, which switch in every bit cycle.
+met. The project's own rows ask at most 200 uW for the macro, to leave room for the
+drawn array, and at most 40 uW for the control. Both are pending. The sequencer and
+the comparator still draw most of the macro's power, in their clock lanes and in the
+ready, outp and outn lanes. Track carries about 160 fF, most of it the sequencer's
+clear gates and lanes, and the bench's track buffer and the control's track driver
+each spend about 8 uW on it.
 
 ## Plots
 
