@@ -262,7 +262,8 @@ The figures are those of the runs named, with the comparator and sequencer extra
        model_agreement without the lag and noise decks that a held, noiseless level
        cannot show, and the sizing tables without a .lib call. No tolerance changed.
      - The per-check times in report.json and ``time bash .ci/run`` on a clean clone
-       (README, Continuous integration).
+       (README, Running it): 195.7 CPU-minutes for commit 3bbc25b, so the target is
+       not met and stands in the pending list (ci_cpu) with its attempts.
    * - R17
      - The control's 30 uW target was below its registers' floor.
      - moderate
