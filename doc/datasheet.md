@@ -271,8 +271,10 @@ is the 128-point record of `make fft`: eight runs of the whole converter at tt
 (extracted core), each 16 conversions of a -1 dBFS sine of 63 cycles in 128 samples
 (7.875 MHz), with input phases shifted by 16 samples and interleaved. The conversion
 waveforms are the first reported conversion of bench waveforms, 1/8 LSB above mid
-scale, at ss, -40 C, 1.71 V, extracted core. The commands are those of `make plots`
-(on commit 1c7dcd9) and `make fft` (the run named in the README).
+scale, at ss, -40 C, 1.71 V, extracted core. The commands are those of `make plots`,
+run on commit 27418ed for the DNL and INL plot and the conversion waveforms and on
+commit 1c7dcd9 for the model's spectrum, and `make fft` (the run named in the README),
+whose record is from the core before its redesign for energy.
 
 ## Layout
 
