@@ -23,7 +23,10 @@ holds is printed for reference. Every figure below comes from the comparator and
 sequencer as Magic extracts them from layout/core.tcl (capacitance only) and from the
 sampler and CDAC schematics; the table script refuses a log in which signoff names
 either drawn cell among the schematics it simulated. The run: ``make crossings`` on commit
-a6a51de, 32.8 minutes on a machine shared with a sign-off run.
+7c1b564, with the comparator and sequencer redrawn for energy, about 16 minutes on
+the machine. Its sampling runs load track with the 40 fF of the earlier sequencer;
+commit 19bb09a then gave the sampling bench the 160 fF that track carries now, and the
+crossings were not run again after it.
 
 .. list-table::
    :header-rows: 1
@@ -35,12 +38,12 @@ a6a51de, 32.8 minutes on a machine shared with a sign-off run.
      - Command
    * - slow_cold (ss, 1.71 V, -40 C)
      - sampling
-     - error_mv 0.4425, stress_peak_v 1.918
+     - error_mv 0.4528, stress_peak_v 1.927
      - met (sampling_error), met (sampler_stress)
      - ``signoff sim signoff/sar_adc.toml sampling --corner ss --at temp=-40 --samples 0 -j 2``
    * - slow_cold (ss, 1.71 V, -40 C)
      - dac_weights
-     - max_dnl_lsb 0.022, full_scale_v 2.021
+     - max_dnl_lsb 0.02167, full_scale_v 2.058
      - met (dnl), no row
      - ``signoff sim signoff/sar_adc.toml dac_weights --corner ss --at temp=-40 --samples 0 -j 2``
    * - slow_cold (ss, 1.71 V, -40 C)
@@ -50,22 +53,22 @@ a6a51de, 32.8 minutes on a machine shared with a sign-off run.
      - ``signoff sim signoff/sar_adc.toml comparator --corner ss --at temp=-40 --samples 0 -j 2``
    * - slow_cold (ss, 1.71 V, -40 C)
      - noise
-     - input_noise_mv 0.452
+     - input_noise_mv 0.4902
      - met (noise)
      - ``signoff sim signoff/sar_adc.toml noise --corner ss --at temp=-40 --samples 0 -j 2``
    * - slow_cold (ss, 1.71 V, -40 C)
      - sequencer
-     - bad_stores 0, loop_ns 39.71
+     - bad_stores 0, loop_ns 36.73
      - met (sequencer_order), no row
      - ``signoff sim signoff/sar_adc.toml sequencer --corner ss --at temp=-40 --samples 0 -j 2``
    * - slow_hot (ss, 1.71 V, 105 C)
      - sampling
-     - error_mv 0.4497, stress_peak_v 1.912
+     - error_mv 0.4505, stress_peak_v 1.921
      - met (sampling_error), met (sampler_stress)
      - ``signoff sim signoff/sar_adc.toml sampling --corner ss --at temp=105 --samples 0 -j 2``
    * - slow_hot (ss, 1.71 V, 105 C)
      - dac_weights
-     - max_dnl_lsb 0.02409, full_scale_v 2.021
+     - max_dnl_lsb 0.0236, full_scale_v 2.057
      - met (dnl), no row
      - ``signoff sim signoff/sar_adc.toml dac_weights --corner ss --at temp=105 --samples 0 -j 2``
    * - slow_hot (ss, 1.71 V, 105 C)
@@ -75,47 +78,47 @@ a6a51de, 32.8 minutes on a machine shared with a sign-off run.
      - ``signoff sim signoff/sar_adc.toml comparator --corner ss --at temp=105 --samples 0 -j 2``
    * - slow_hot (ss, 1.71 V, 105 C)
      - noise
-     - input_noise_mv 0.6339
+     - input_noise_mv 0.6747
      - met (noise)
      - ``signoff sim signoff/sar_adc.toml noise --corner ss --at temp=105 --samples 0 -j 2``
    * - slow_hot (ss, 1.71 V, 105 C)
      - sequencer
-     - bad_stores 0, loop_ns 37.31
+     - bad_stores 0, loop_ns 33.84
      - met (sequencer_order), no row
      - ``signoff sim signoff/sar_adc.toml sequencer --corner ss --at temp=105 --samples 0 -j 2``
    * - fast_hot_low_supply (ff, 1.71 V, 105 C)
      - sampling
-     - error_mv 0.7328, stress_peak_v 1.903
+     - error_mv 0.7345, stress_peak_v 1.913
      - met (sampling_error), met (sampler_stress)
      - ``signoff sim signoff/sar_adc.toml sampling --corner ff --at temp=105 --at vdd=1.71 --samples 0 -j 2``
    * - fast_hot_low_supply (ff, 1.71 V, 105 C)
      - dac_weights
-     - max_dnl_lsb 0.02054, full_scale_v 1.995
+     - max_dnl_lsb 0.0202, full_scale_v 2.035
      - met (dnl), no row
      - ``signoff sim signoff/sar_adc.toml dac_weights --corner ff --at temp=105 --at vdd=1.71 --samples 0 -j 2``
    * - fast_hot_low_supply (ff, 1.71 V, 105 C)
      - comparator
-     - offset_mv -1, wrong_decisions 1
+     - offset_mv 4.337e-16, wrong_decisions 1
      - no row, no row
      - ``signoff sim signoff/sar_adc.toml comparator --corner ff --at temp=105 --at vdd=1.71 --samples 0 -j 2``
    * - fast_hot_low_supply (ff, 1.71 V, 105 C)
      - noise
-     - input_noise_mv 0.6503
+     - input_noise_mv 0.7043
      - met (noise)
      - ``signoff sim signoff/sar_adc.toml noise --corner ff --at temp=105 --at vdd=1.71 --samples 0 -j 2``
    * - fast_hot_low_supply (ff, 1.71 V, 105 C)
      - sequencer
-     - bad_stores 0, loop_ns 26.53
+     - bad_stores 0, loop_ns 23.68
      - met (sequencer_order), no row
      - ``signoff sim signoff/sar_adc.toml sequencer --corner ff --at temp=105 --at vdd=1.71 --samples 0 -j 2``
    * - fast_cold (ff, 1.89 V, -40 C)
      - sampling
-     - error_mv 0.498, stress_peak_v 1.941
+     - error_mv 0.5073, stress_peak_v 1.941
      - met (sampling_error), met (sampler_stress)
      - ``signoff sim signoff/sar_adc.toml sampling --corner ff --at temp=-40 --samples 0 -j 2``
    * - fast_cold (ff, 1.89 V, -40 C)
      - dac_weights
-     - max_dnl_lsb 0.01943, full_scale_v 1.996
+     - max_dnl_lsb 0.01906, full_scale_v 2.035
      - met (dnl), no row
      - ``signoff sim signoff/sar_adc.toml dac_weights --corner ff --at temp=-40 --samples 0 -j 2``
    * - fast_cold (ff, 1.89 V, -40 C)
@@ -125,22 +128,22 @@ a6a51de, 32.8 minutes on a machine shared with a sign-off run.
      - ``signoff sim signoff/sar_adc.toml comparator --corner ff --at temp=-40 --samples 0 -j 2``
    * - fast_cold (ff, 1.89 V, -40 C)
      - noise
-     - input_noise_mv 0.4817
+     - input_noise_mv 0.5235
      - met (noise)
      - ``signoff sim signoff/sar_adc.toml noise --corner ff --at temp=-40 --samples 0 -j 2``
    * - fast_cold (ff, 1.89 V, -40 C)
      - sequencer
-     - bad_stores 0, loop_ns 22.47
+     - bad_stores 0, loop_ns 20.55
      - met (sequencer_order), no row
      - ``signoff sim signoff/sar_adc.toml sequencer --corner ff --at temp=-40 --samples 0 -j 2``
    * - slow_passives_low (ss, res and cap low, 1.71 V, -40 C)
      - sampling
-     - error_mv 0.6725, stress_peak_v 1.91
+     - error_mv 0.6785, stress_peak_v 1.921
      - met (sampling_error), met (sampler_stress)
      - ``signoff sim bench/crossings.toml sampling --corner ss_passives_low --samples 0 -j 2``
    * - slow_passives_low (ss, res and cap low, 1.71 V, -40 C)
      - dac_weights
-     - max_dnl_lsb 0.0217, full_scale_v 1.995
+     - max_dnl_lsb 0.0208, full_scale_v 2.035
      - met (dnl), no row
      - ``signoff sim bench/crossings.toml dac_weights --corner ss_passives_low --samples 0 -j 2``
    * - slow_passives_low (ss, res and cap low, 1.71 V, -40 C)
@@ -150,22 +153,22 @@ a6a51de, 32.8 minutes on a machine shared with a sign-off run.
      - ``signoff sim bench/crossings.toml comparator --corner ss_passives_low --samples 0 -j 2``
    * - slow_passives_low (ss, res and cap low, 1.71 V, -40 C)
      - noise
-     - input_noise_mv 0.4429
+     - input_noise_mv 0.4792
      - met (noise)
      - ``signoff sim bench/crossings.toml noise --corner ss_passives_low --samples 0 -j 2``
    * - slow_passives_low (ss, res and cap low, 1.71 V, -40 C)
      - sequencer
-     - bad_stores 0, loop_ns 39.71
+     - bad_stores 0, loop_ns 36.73
      - met (sequencer_order), no row
      - ``signoff sim bench/crossings.toml sequencer --corner ss_passives_low --samples 0 -j 2``
    * - fast_passives_high (ff, res and cap high, 1.89 V, 105 C)
      - sampling
-     - error_mv 0.3897, stress_peak_v 1.935
+     - error_mv 0.3901, stress_peak_v 1.935
      - met (sampling_error), met (sampler_stress)
      - ``signoff sim bench/crossings.toml sampling --corner ff_passives_high --samples 0 -j 2``
    * - fast_passives_high (ff, res and cap high, 1.89 V, 105 C)
      - dac_weights
-     - max_dnl_lsb 0.02275, full_scale_v 2.021
+     - max_dnl_lsb 0.02239, full_scale_v 2.058
      - met (dnl), no row
      - ``signoff sim bench/crossings.toml dac_weights --corner ff_passives_high --samples 0 -j 2``
    * - fast_passives_high (ff, res and cap high, 1.89 V, 105 C)
@@ -175,12 +178,12 @@ a6a51de, 32.8 minutes on a machine shared with a sign-off run.
      - ``signoff sim bench/crossings.toml comparator --corner ff_passives_high --samples 0 -j 2``
    * - fast_passives_high (ff, res and cap high, 1.89 V, 105 C)
      - noise
-     - input_noise_mv 0.6571
+     - input_noise_mv 0.7136
      - met (noise)
      - ``signoff sim bench/crossings.toml noise --corner ff_passives_high --samples 0 -j 2``
    * - fast_passives_high (ff, res and cap high, 1.89 V, 105 C)
      - sequencer
-     - bad_stores 0, loop_ns 23.02
+     - bad_stores 0, loop_ns 20.53
      - met (sequencer_order), no row
      - ``signoff sim bench/crossings.toml sequencer --corner ff_passives_high --samples 0 -j 2``
 
@@ -189,19 +192,17 @@ Findings
 
 Every figure that a row holds is met in every case. The sampler's largest device
 voltage is 1.941 V at fast and cold against the 1.95 V of ``sampler_stress``. In the
-schematic runs of these crossings it was 1.963 V there: the bench's track buffer kicked
-the sampler's track input 73 mV above vdd, because in the sampling bench it drove only
-the two samplers, about 6 fF. The converter's track net also carries the sequencer's
-clear gates and an estimated 15 fF of wire, and the sampling bench now loads its track
-net with both, as the converter does; ``sampler_stress`` holds the figure at tt, ss and
-ff.
+schematic runs of the first crossings it was 1.963 V there: the bench's track buffer
+kicked the sampler's track input 73 mV above vdd, because in the sampling bench it
+drove only the two samplers, about 6 fF. The converter's track net also carries the
+sequencer's clear gates and wire, and the sampling bench loads its track net with them.
+With the 160 fF of the redrawn sequencer the locked slow corner itself reads 1.979 V
+(row ``sampler_stress``, pending), so the sampler's stress under that load is open.
 
 The comparator bench decides one of its four small inputs wrongly in every case. Its
-+-0.1 mV inputs are smaller than the extracted layout's systematic offset, 0.24 to
-0.48 mV at tt, ss and ff (row ``comparator_systematic_offset`` of signoff/sar_core.toml,
++-0.1 mV inputs are smaller than the extracted layout's systematic offset, 0.16 to
+0.26 mV at tt, ss and ff (row ``comparator_systematic_offset`` of signoff/sar_core.toml,
 at most 1 mV), so one sign lands on the wrong side. The bench's own ramp, in 1 mV steps,
-puts the trip point at 0 +- 0.5 mV in five cases and at -1 +- 0.5 mV at fast and hot at
-1.71 V, where ``signoff sim signoff/sar_core.toml comparator_offset --corner ff --at
-temp=105 --at vdd=1.71`` gives 0.5 mV; the +-1 mV decisions are therefore on the right
-side in every case. The offset is 1/16 of an LSB and small beside the mismatch offset
-(sigma about 12 mV); no row holds ``comparator.wrong_decisions``.
+puts the trip point at 0 +- 0.5 mV in every case, so the +-1 mV decisions are on the
+right side. The offset is small beside the mismatch offset (sigma 8.0 mV); no row holds
+``comparator.wrong_decisions``.
