@@ -374,6 +374,13 @@ which switches at 0.67 to 0.72 V over tt, ss and ff at both temperature ends.
   nodes agrees within 0.02 fF, so it adds no offset. The schematic now has one instance
   a finger, and the 20 extracted samples give 8.0 mV, within the spread of a 20-sample
   estimate of about 11 mV.
+- The sampling, model lag and droop benches loaded track with the earlier sequencer's
+  clear gates and 15 fF of wire, about 40 fF. With the rails of the redrawn sequencer on
+  track it carries about 160 fF, and with that load the sampling bench reads 1.979 V of
+  device stress at ss against 1.95 V (1.917 at tt and 1.930 at ff), since the slower
+  edge reaches the samplers' own track buffers. The benches now carry the real load and
+  the row is pending. A local copy of track for the rails would take the load off again,
+  once its failure at ff is understood.
 - The comparator bench's ramp spans +-24 mV, and an offset beyond it read as the ramp's
   end. It now prints nan there.
 - With full scale above 2 Vpp the end levels of dc_levels read codes 1 and 254, and
