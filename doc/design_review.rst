@@ -184,7 +184,9 @@ extracted from their layouts unless marked otherwise.
        gates and a wire, as in the converter.
      - Project row ``sampler_stress`` (``sampling.stress_peak_v`` at most 1.95 V, tt, ss
        and ff): 1.911 (tt), 1.918 (ss), 1.930 (ff) V, and 1.941 V at ff, -40 C in the
-       crossings (``make crossings``); the sampling rows keep their margin.
+       crossings (``make crossings``); the sampling rows keep their margin. With the
+       redrawn sequencer's rail clears on track (about 160 fF) it reads 1.979 V at ss
+       and is pending.
    * - L2
      - At ss, -40 C, 1.71 V an input on a threshold held the first decision for 8.5 ns.
      - moderate
@@ -262,7 +264,7 @@ The figures are those of the runs named, with the comparator and sequencer extra
        model_agreement without the lag and noise decks that a held, noiseless level
        cannot show, and the sizing tables without a .lib call. No tolerance changed.
      - The per-check times in report.json and ``time bash .ci/run`` on a clean clone
-       (README, Running it): 195.7 CPU-minutes for commit 3bbc25b, so the target is
+       (README, Running it): 209.7 CPU-minutes for commit 19bb09a, so the target is
        not met and stands in the pending list (ci_cpu) with its attempts.
    * - R17
      - The control's 30 uW target was below its registers' floor.

@@ -40,10 +40,11 @@ window is forced (the first one to 1, the rest to 0) and timeout is raised.
 ## Results
 
 The figures below come from the sign-off runs that `.ci/run` made on a clean clone of
-commit 3bbc25b (`signoff run signoff/sar_core.toml` and `signoff run
+commit 19bb09a (`signoff run signoff/sar_core.toml` and `signoff run
 signoff/sar_adc.toml`, 8 cores). sar_core ends in `SIGNOFF PASS`. sar_adc ends in
-`SIGNOFF OPEN`, because the project's rows power_macro and control_power are missed and
-stand in signoff/pending with their attempts; every row of the specification is met.
+`SIGNOFF OPEN`, because the project's rows sampler_stress, power_macro and control_power
+are missed and stand in signoff/pending with their attempts; every row of the
+specification is met.
 In every bench the comparator and the sequencer are simulated as Magic extracts them
 from layout/core.tcl (capacitance only), and the sampler and the CDAC from their
 schematics, since only the core is drawn. "Extracted" marks such a run, "model" the
@@ -59,14 +60,14 @@ doc/datasheet.md has every row with its minimum, typical and maximum.
 | conversion_time, track falling to done | <= 45 ns | 37.5 ns (ss, -40 C), 34.7 ns (ss, 105 C) | extracted |
 | dnl, from measured bit weights | <= 0.5 LSB | 0.020 (tt), 0.022 (ss), 0.020 (ff) LSB | extracted (comparator load) |
 | dnl_mismatch, 20 samples | <= 0.5 LSB | 0.070 LSB worst | extracted (comparator load) |
-| sampling_error, 15 ns track, full-scale steps | <= 2.2 mV | 0.54 (tt), 0.45 (ss), 0.61 (ff) mV | extracted (comparator load) |
+| sampling_error, 15 ns track, full-scale steps | <= 2.2 mV | 0.56 (tt), 0.42 (ss), 0.60 (ff) mV | extracted (comparator load) |
 | noise, input-referred at 105 C | <= 1.5 mV rms | 0.69 (tt), 0.67 (ss), 0.70 (ff) mV, estimate from .noise | extracted |
-| sndr, near-Nyquist -1 dBFS sine | >= 43.5 dB | 48.50 (tt), 48.53 (ss), 48.42 (ff) dB | model |
+| sndr, near-Nyquist -1 dBFS sine | >= 43.5 dB | 48.49 (tt), 48.57 (ss), 48.39 (ff) dB | model |
 | power at tt, 16 MS/s, -1 dBFS sine | <= 300 uW | 205.3 uW | extracted |
 | model_agreement, 32 DC levels | <= 1 LSB | 1 (tt), 0 (ss), 1 (ff) LSB | model and extracted |
 | comparator_offset, sigma of 20 samples (stretch) | reported | 8.0 mV | extracted |
 | rate_25msps, DC levels at 25 MS/s (stretch) | <= 1 LSB | 1.008 LSB (tt), missed | extracted |
-| sfdr (stretch) | >= 60 dB | 66.8 (tt), 63.2 (ss), 67.3 (ff) dB | model |
+| sfdr (stretch) | >= 60 dB | 67.3 (tt), 64.6 (ss), 66.3 (ff) dB | model |
 | control_bench | 0 failures | 0 | RTL around the model |
 | control_reset | 0 unknown outputs | 0 | RTL |
 | control_routing | 0 violations | 0 | routed |
@@ -75,8 +76,8 @@ doc/datasheet.md has every row with its minimum, typical and maximum.
 | sequencer_order (project row) | 0 | 0 at tt, ss, ff | extracted |
 | clkc_after_switch_off (project row) | 0 | 0 at ss, -40 C and 105 C | extracted |
 | reset_clears_rails (project row) | 0 | 0 at tt, ss, ff | extracted |
-| sampling_error_slow (project row) | <= 2.2 mV | 0.45 (ss, -40 C and 105 C) mV | extracted (comparator load) |
-| sampler_stress (project row) | <= 1.95 V | 1.920 (tt), 1.927 (ss), 1.930 (ff) V | extracted (comparator load) |
+| sampling_error_slow (project row) | <= 2.2 mV | 0.42 (ss, -40 C), 0.50 (ss, 105 C) mV | extracted (comparator load) |
+| sampler_stress (project row) | <= 1.95 V | 1.917 (tt), 1.979 (ss), 1.930 (ff) V, missed at ss | extracted (comparator load) |
 | full_scale (project row) | >= 2 V | 2.030 (tt), 2.043 (ss), 2.013 (ff) V | model's weights deck, extracted |
 | control_gate_level (project row) | 0 failures | 0 | routed, unit cell delays |
 | control_power (project row) | <= 40 uW | 41.7 uW, missed | routed |
@@ -97,7 +98,7 @@ The start-up bench's two levels come out 180 to 182 codes apart, which its check
 expects from the gain that the same run measures.
 
 Bench power_blocks at tt (`signoff sim signoff/sar_adc.toml power_blocks --corner tt`,
-commit 3bbc25b) splits the 205.5 uW as samplers 9.5, CDAC drivers 27.4, references and
+commit 3bbc25b, the same core) splits the 205.5 uW as samplers 9.5, CDAC drivers 27.4, references and
 vcm 8.8, comparator 52.1, sequencer 99.3 and the bench's track buffer 8.4 uW. Before
 the redesign for energy the comparator drew 70.3 and the sequencer 176.8 uW, and the
 macro 296.9 uW. `make energy` prints each block's count of C V squared by group beside
@@ -237,14 +238,15 @@ tables` (gm/ID, switch resistance and gate-delay tables from ngspice sweeps, and
 error budget), `make stimulus` (regenerates the bench stimulus files), `make test`
 (pytest alone).
 
-The clean-clone `.ci/run` of commit 3bbc25b, alone on the 8-core machine, took
-31.0 minutes and 195.7 CPU-minutes (user 193.9, system 1.8, from `time bash .ci/run`).
-Its checks took, from each report.json (wall seconds):
+The clean-clone `.ci/run` of commit 19bb09a, alone on the 8-core machine, took
+32.7 minutes and 209.7 CPU-minutes (user 207.7, system 2.0, from `time bash .ci/run`);
+that of commit 3bbc25b, whose benches loaded track more lightly, 31.0 minutes and
+195.7 CPU-minutes. The checks of the first took, from each report.json (wall seconds):
 
 | Configuration | lock | drc | lvs | pex | spec | faults |
 |---|---|---|---|---|---|---|
-| sar_core | 0.4 | 8.2 | 3.2 | 3.2 | 35.1 | 24.5 |
-| sar_adc | 0.1 | | | | 1398.3 | 389.9 |
+| sar_core | 0.1 | 11.4 | 3.4 | 3.4 | 41.1 | 31.3 |
+| sar_adc | 0.1 | | | | 1513.6 | 362.1 |
 
 The rest, about 3 minutes, is the layout, the sizing tables and pytest. Earlier clean
 runs took 167 to 207 CPU-minutes, so the whole of CI is still well above the

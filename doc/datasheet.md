@@ -67,12 +67,13 @@ the slow corner's other temperature name it.
 ## Performance
 
 Every row of the specification and of the project, from the sign-off run that `.ci/run`
-made on a clean clone of commit 3bbc25b (`signoff run signoff/sar_adc.toml`; the table
+made on a clean clone of commit 19bb09a (`signoff run signoff/sar_adc.toml`; the table
 is typed by python/jarasyncsar/datasheet.py from that run's spec/values.csv). Min and
 max are over the corners or samples in the Conditions column, and Typ is the tt value.
 The control's rows come from one run each, with no corner. The run ends in `SIGNOFF
-OPEN`: the project's rows control_power and power_macro are missed and stand in the
-pending list, and the stretch row rate_25msps is missed by 0.008 LSB.
+OPEN`: the project's rows sampler_stress, control_power and power_macro are missed and
+stand in the pending list, and the stretch row rate_25msps is missed by 0.008 LSB.
+Every row of the specification itself is met.
 
 | Row | Figure | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -82,14 +83,14 @@ pending list, and the stretch row rate_25msps is missed by 0.008 LSB.
 | conversion_time | conversion.time_ns | ss at -40 C, ss at 105 C | 34.66 |  | 37.51 | <= 45 | ns | extracted |
 | dnl | dac_weights.max_dnl_lsb | tt, ss, ff | 0.01981 | 0.02001 | 0.02167 | <= 0.5 | LSB | extracted (comparator load) |
 | dnl_mismatch | dac_weights.max_dnl_lsb | tt, 20 mismatch samples | 0.01171 |  | 0.06958 | <= 0.5 | LSB | extracted (comparator load) |
-| sampling_error | sampling.error_mv | tt, ss, ff | 0.4528 | 0.5425 | 0.6083 | <= 2.2 | mV | extracted (comparator load) |
+| sampling_error | sampling.error_mv | tt, ss, ff | 0.4202 | 0.5551 | 0.6009 | <= 2.2 | mV | extracted (comparator load) |
 | noise | noise.input_noise_mv | tt at 105 C, ss at 105 C, ff at 105 C | 0.6748 | 0.6876 | 0.7003 | <= 1.5 | mV | extracted |
-| sndr | model.sndr_db | tt, ss, ff | 48.42 | 48.5 | 48.53 | >= 43.5 | dB | model |
+| sndr | model.sndr_db | tt, ss, ff | 48.39 | 48.49 | 48.57 | >= 43.5 | dB | model |
 | power | power.power_uw | tt |  | 205.3 |  | <= 300 | uW | extracted |
 | model_agreement | model_agreement.max_difference_lsb | tt, ss, ff | 0 | 1 | 1 | <= 1 | LSB | model and extracted |
 | comparator_offset | comparator.offset_mv | tt, sigma of 20 samples |  | 8.006 |  | reported | mV | extracted |
 | rate_25msps | dc_levels_25msps.max_error_lsb | tt |  | 1.008 |  | <= 1 | LSB | extracted |
-| sfdr | model.sfdr_db | tt, ss, ff | 63.21 | 66.84 | 67.25 | >= 60 | dB | model |
+| sfdr | model.sfdr_db | tt, ss, ff | 64.6 | 67.26 | 67.26 | >= 60 | dB | model |
 | control_bench | control_bench.failures | one run |  | 0 |  | <= 0 | failures | model (RTL) |
 | control_reset | control_reset.unknown_outputs | one run |  | 0 |  | <= 0 | outputs | RTL |
 | control_routing | control_flow.route_violations | one run |  | 0 |  | <= 0 | violations | routed control |
@@ -100,8 +101,8 @@ pending list, and the stretch row rate_25msps is missed by 0.008 LSB.
 | sequencer_order | sequencer.bad_stores | tt, ss, ff | 0 | 0 | 0 | <= 0 | stores | extracted |
 | clkc_after_switch_off | conversion.clkc_before_switch_off | ss at -40 C, ss at 105 C | 0 |  | 0 | <= 0 | conversions | extracted |
 | reset_clears_rails | startup.rails_in_reset | tt, ss, ff | 0 | 0 | 0 | <= 0 | rails | extracted |
-| sampling_error_slow | sampling.error_mv | ss at -40 C, ss at 105 C | 0.4505 |  | 0.4528 | <= 2.2 | mV | extracted (comparator load) |
-| sampler_stress | sampling.stress_peak_v | tt, ss, ff | 1.92 | 1.92 | 1.93 | <= 1.95 | V | extracted (comparator load) |
+| sampling_error_slow | sampling.error_mv | ss at -40 C, ss at 105 C | 0.4202 |  | 0.4955 | <= 2.2 | mV | extracted (comparator load) |
+| sampler_stress | sampling.stress_peak_v | tt, ss, ff | 1.917 | 1.917 | 1.979 | <= 1.95 | V | extracted (comparator load) |
 | full_scale | model.full_scale_v | tt, ss, ff | 2.013 | 2.03 | 2.043 | >= 2 | V | model |
 | control_gate_level | control_flow.gate_level_failures | one run |  | 0 |  | <= 0 | failures | routed control |
 | control_power | control_flow.power_uw | one run |  | 41.7 |  | <= 40 | uW | routed control |
@@ -114,8 +115,8 @@ Other figures of the same run:
 | Full scale, model's weights deck (Vpp) | 2.030 | 2.043 | 2.013 | extracted |
 | Full scale, CDAC and comparator alone (Vpp) | 2.048 | 2.057 | 2.035 | extracted (comparator load) |
 | Comparator offset, nominal matching (mV) | 0.22 | 0.16 | 0.26 | extracted |
-| Sampler lag of the held sample at mid scale (ps) | 227 | 421 | 188 | extracted (comparator load) |
-| Sampler turn-off after track falls (ns) | 0.131 | 0.165 | 0.111 | extracted (comparator load) |
+| Sampler lag of the held sample at mid scale (ps) | 187 | 357 | 167 | extracted (comparator load) |
+| Sampler turn-off after track falls (ns) | 0.172 | 0.228 | 0.136 | extracted (comparator load) |
 | Loop with the comparator, track falling to done (ns) | 26.1 | 36.7 | 20.5 | extracted |
 | SNDR, interleaved 128-point transistor record (dB) | 48.4 | | | extracted |
 
@@ -160,7 +161,7 @@ eoc is high. eoc stays low for the first conversion after reset release.
 |---|---|---|---|---|---|
 | Clock frequency, 4 fs | 0.167 | 64 | 100 | MHz | |
 | Track window, one clock cycle | | 15.6 | | ns | at 64 MHz |
-| Sampler turn-off after track falls | 0.111 (ff) | 0.130 | 0.165 (ss) | ns | extracted (comparator load) |
+| Sampler turn-off after track falls | 0.136 (ff) | 0.172 | 0.228 (ss) | ns | extracted (comparator load) |
 | Track falling to done | 20.5 (ff) | 26.1 | 37.5 (ss, -40 C) | ns | extracted (sequencer bench at tt and ff, conversion bench at ss) |
 | Track falling to the capture edge | | 46.875 | | ns | three clock cycles |
 | eoc high | | 15.6 | | ns | one clock cycle |
