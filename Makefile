@@ -64,8 +64,9 @@ test:
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r python/requirements.txt
 
-# The whole converter at typical on the 32 DC levels, about ten minutes of one core. The
-# run goes on in the background, and each conversion is shown as the control reports it.
+# The whole converter at typical on the 32 DC levels, then the model on the same levels.
+# The run goes on in the background, and each conversion is shown as the control
+# reports it.
 RUN := $(BUILD)/run
 RUN_FOLDER := $(RUN)/spec/dc_levels/tt
 
@@ -73,7 +74,7 @@ run: setup rtl layout
 	@rm -rf $(RUN) && mkdir -p $(RUN)
 	@echo "run: whole converter at tt, 32 DC levels (signoff sim $(CONFIG) dc_levels --corner tt --out $(RUN))"
 	@signoff sim $(CONFIG) dc_levels --corner tt --out $(RUN) > $(RUN).log 2>&1 & run=$$!; \
-	tail -n +1 -F --pid=$$run $(RUN_FOLDER)/run.log 2>/dev/null | grep --line-buffered '^conversion'; \
+	tail -n +1 -F --pid=$$run $(RUN_FOLDER)/dc_levels.log 2>/dev/null | grep --line-buffered '^conversion'; \
 	wait $$run; status=$$?; \
 	if [ -f $(RUN_FOLDER)/codes.txt ]; then \
 	  echo; $(PYTHON) python/jarasyncsar/dc_levels.py --table --log $(RUN_FOLDER)/codes.txt || status=1; \
@@ -95,16 +96,19 @@ crossings:
 	exit $$(( status || $$? ))
 
 # INTERLEAVED TRANSISTOR RECORD
-# Eight runs of the whole converter at typical, each 16 conversions of one phase of a
-# coherent near-Nyquist sine, interleaved into one 128-point record. It gates nothing:
-# the figures and any failure are left in build/fft.
+# Eight runs of the whole converter at one corner (make fft CORNER=ff), each 16
+# conversions of one phase of a coherent near-Nyquist sine, interleaved into one
+# 128-point record. It gates nothing: the figures and any failure are left in
+# build/fft/CORNER.
 FFT_JOBS ?= 2
+CORNER ?= tt
+FFT := $(BUILD)/fft/$(CORNER)
 
 fft: rtl layout
-	@mkdir -p $(BUILD)/fft
-	signoff sim $(CONFIG) fft_record --corner tt --at phase=0,1,2,3,4,5,6,7 -j $(FFT_JOBS) --out $(BUILD)/fft/runs; status=$$?; \
-	$(PYTHON) python/jarasyncsar/fft.py record $(BUILD)/fft/runs/spec/fft_record/tt_phase_* --out $(BUILD)/fft > $(BUILD)/fft/figures.txt; record=$$?; \
-	cat $(BUILD)/fft/figures.txt; exit $$(( status || record ))
+	@mkdir -p $(FFT)
+	signoff sim $(CONFIG) fft_record --corner $(CORNER) --at phase=0,1,2,3,4,5,6,7 -j $(FFT_JOBS) --out $(FFT)/runs; status=$$?; \
+	$(PYTHON) python/jarasyncsar/fft.py record $(FFT)/runs/spec/fft_record/$(CORNER)_phase_* --out $(FFT) > $(FFT)/figures.txt; record=$$?; \
+	cat $(FFT)/figures.txt; exit $$(( status || record ))
 
 # SWITCHED-CAPACITANCE COUNT
 # Each net of the extracted comparator and sequencer, its capacitance times its swings
@@ -129,7 +133,7 @@ plots: rtl layout
 	  --out doc/dnl_inl.png --title "DNL and INL from the bit weights (CDAC schematic, comparator extracted)"
 	$(PYTHON) python/jarasyncsar/plots.py waveforms $(PLOTS)/waveforms/spec/waveforms/ss \
 	  --out doc/conversion_ss.png --title "One conversion at ss, 1.71 V, -40 C, extracted core"
-	$(PYTHON) python/jarasyncsar/plots.py spectrum $(BUILD)/fft/record.txt --samples 128 --cycles 63 \
+	$(PYTHON) python/jarasyncsar/plots.py spectrum $(BUILD)/fft/tt/record.txt --samples 128 --cycles 63 \
 	  --out doc/spectrum_transistor.png --title "Transistors at tt, extracted core: 8 runs of 16 interleaved"
 	$(PYTHON) python/jarasyncsar/plots.py spectrum $(MODEL_RECORD) --samples $(MODEL_SAMPLES) \
 	  --out doc/spectrum_model.png --title "Model at tt, near-Nyquist -1 dBFS sine"

@@ -5,9 +5,6 @@ whole converter, conversion time beside code edges
 .include bench/whole_converter.spice
 .include bench/stimulus_conversion.spice
 
-* xtrtol stays at its default of 1: at 4 every bit loop ran about 2 % long (41.2
-* against 40.3 ns at ss, -40 C).
-
 .save v(track) v(done) v(xadc.clkc) v(xadc.xsamplep.gate) v(xadc.xsamplen.gate)
 + v(vinp) v(vinn) v(xadc.topp) v(xadc.topn)
 .tran 1n {stop_ns*1n}

@@ -10,10 +10,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# what each bench simulates, as the datasheet marks it
+# what each bench simulates, as the datasheet marks it, and the figures of a bench that
+# come from elsewhere
 SOURCES = {
     "model": "model",
-    "model_agreement": "model and extracted",
     "dac_weights": "extracted (comparator load)",
     "sampling": "extracted (comparator load)",
     "control_bench": "model (RTL)",
@@ -21,6 +21,7 @@ SOURCES = {
     "control_flow": "routed control",
 }
 DEFAULT_SOURCE = "extracted"
+FIGURE_SOURCES = {"dc_levels.model_difference_lsb": "model and extracted"}
 
 
 def rows_of(*configurations):
@@ -70,7 +71,7 @@ def table(values, rows):
             typical = numbers[0]
         lines.append("| " + " | ".join([
             name, row["figure"], where, number(low), number(typical), number(high), limit(row),
-            row.get("unit", ""), SOURCES.get(bench, DEFAULT_SOURCE)]) + " |")
+            row.get("unit", ""), FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, DEFAULT_SOURCE))]) + " |")
     return "\n".join(lines)
 
 

@@ -1,4 +1,4 @@
-"""The model's rows: SNDR and SFDR on a near-Nyquist sine, and its codes on the 32 DC levels against the transistors."""
+"""The model's row: SNDR and SFDR on a near-Nyquist sine, and the runs of the model that the DC-level bench shares."""
 
 import argparse
 import math
@@ -11,10 +11,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jarasyncsar.fft import spectrum_figures  # noqa: E402
-from jarasyncsar.levels import Schedule, dc_levels_differential, level_codes  # noqa: E402
+from jarasyncsar.levels import Schedule  # noqa: E402
 from jarasyncsar.model_params import (ROOT, CircuitError, Corner, SimulationError, bench_conditions,  # noqa: E402
-                                      deck_text, measure, run_deck, write_parameters)
-from jarasyncsar.records import RecordError, emit, read_conversions  # noqa: E402
+                                      measure, write_parameters)
+from jarasyncsar.records import RecordError, emit  # noqa: E402
 
 MODEL = ROOT / "rtl" / "sar_adc_model.sv"
 
@@ -179,47 +179,6 @@ def levels_body(differential):
     return declarations, body
 
 
-# AGREEMENT
-
-def transistor_codes(conversions, schedule, count):
-    """Codes of the 32 levels from the control's log, by the close time of each conversion."""
-    codes, timeouts = {}, set()
-    for conversion in conversions:
-        index = schedule.conversion_at(conversion.closed_ns)
-        if index is None or not 1 <= index <= count:
-            continue
-        codes[index - 1] = conversion.code
-        if conversion.timeout:
-            timeouts.add(index - 1)
-    return codes, timeouts
-
-
-def agreement(model, transistors, count):
-    """Largest |model - transistor| code difference over the levels; nan with counts when a level is missing or timed out.
-
-    model is a list of (code, timed_out) a level; transistors a pair of
-    {level: code} and the set of timed-out levels.
-    """
-    codes, timeouts = transistors
-    missing = sum(level not in codes for level in range(count))
-    model_timeouts = sum(timed_out for _, timed_out in model)
-    figures = {"transistor_missing": missing, "transistor_timeouts": len(timeouts),
-               "model_timeouts": model_timeouts, "model_levels": len(model)}
-    difference = math.nan
-    if missing == 0 and not timeouts and model_timeouts == 0 and len(model) == count:
-        difference = float(max(abs(model[level][0] - codes[level]) for level in range(count)))
-    figures["max_difference_lsb"] = difference
-    return figures
-
-
-def whole_converter_deck(corner, folder):
-    """bench/dc_levels.sp on signoff's cells, with the project root put into the control's path."""
-    harness = (ROOT / "bench" / "whole_converter.spice").read_text().replace("$ROOT", str(ROOT))
-    (folder / "whole_converter.spice").write_text(harness)
-    return deck_text(corner, ROOT / "bench" / "dc_levels.sp",
-                     ["netlist/sar_adc.spice", folder / "whole_converter.spice", "bench/stimulus_16msps.spice"])
-
-
 # ROWS
 
 def parameters(corner, settled=False):
@@ -241,39 +200,20 @@ def model_row(corner, seed):
     return result
 
 
-def agreement_row(corner, seed):
-    # the levels are held and converted without noise, so lag and noise are not measured
-    setup, figures = parameters(corner, settled=True)
-    count = len(level_codes())
-    differential = dc_levels_differential()
-    declarations, body = levels_body(differential)
-    printed = run_model(corner.folder, "model_levels_tb", body, setup, seed, noise=False, declarations=declarations)
-    model = read_model_codes(corner.folder / "model_codes.txt", len(differential))[1:]
-    transistor_folder = corner.folder / "transistors"
-    transistor_folder.mkdir(parents=True, exist_ok=True)
-    run_deck(transistor_folder, "dc_levels", whole_converter_deck(corner, transistor_folder))
-    conversions = read_conversions(transistor_folder / "codes.txt")
-    result = {"full_scale_v": full_scale(printed)}
-    result.update(agreement(model, transistor_codes(conversions, RATE, count), count))
-    return result
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("row", choices=["model", "agreement"])
-    args = parser.parse_args(argv)
-    nan_figures = {"model": ["sndr_db", "sfdr_db"], "agreement": ["max_difference_lsb"]}[args.row]
+    parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-        figures = (model_row if args.row == "model" else agreement_row)(corner, seed)
+        figures = model_row(corner, seed)
     except (SimulationError, RecordError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 2
     except CircuitError as error:
         # the blocks misbehaved, so the model has no parameters: a failing figure, not an error
         print(f"model_bench: {error}", file=sys.stderr)
-        figures = {"parameters_missing": 1, **{name: math.nan for name in nan_figures}}
+        figures = {"parameters_missing": 1, "sndr_db": math.nan, "sfdr_db": math.nan}
     for name, value in figures.items():
         emit(name, value)
     return 0

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from jarasyncsar.dc_levels import judge, table
+from jarasyncsar.dc_levels import agreement, by_level, judge, table
 from jarasyncsar.levels import Schedule, code_middle, level_codes
 from jarasyncsar.records import Conversion, RecordError, read_conversions
 
@@ -64,6 +64,15 @@ def test_table_lists_every_level_with_its_error():
     assert len([line for line in lines if line[:5].strip().isdigit()]) == 32
     assert lines[6].split() == ["6", "-644.53", "47", "45", "2.00"]
     assert "max_error_lsb = 2" in lines
+
+
+def test_table_gives_the_model_code_beside_the_transistors():
+    codes = ideal_codes()
+    model = [(code, False) for code in codes]
+    model[7] = (codes[7] + 1, False)
+    lines = table(record(codes), SCHEDULE, model).splitlines()
+    assert lines[8].split()[-1] == str(codes[7] + 1)
+    assert "model_difference_lsb = 1" in lines
 
 
 def test_table_marks_missing_and_timed_out_levels():
@@ -133,3 +142,58 @@ def test_script_prints_figures(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT, "--log", path], capture_output=True, text=True)
     assert done.returncode == 0
     assert "max_error_lsb = 0" in done.stdout
+
+
+# AGREEMENT WITH THE MODEL
+
+def found(codes, timeouts=()):
+    return by_level(record(codes, timeouts), SCHEDULE)[0]
+
+
+def test_agreement_is_the_largest_difference_in_either_direction():
+    codes = ideal_codes()
+    model = [(code, False) for code in codes]
+    model[3] = (codes[3] + 2, False)
+    model[30] = (codes[30] - 1, False)
+    assert agreement(model, found(codes))["model_difference_lsb"] == 2
+    model[3] = (codes[3] - 3, False)
+    assert agreement(model, found(codes))["model_difference_lsb"] == 3
+
+
+def test_agreement_with_a_missing_level_is_nan():
+    codes = ideal_codes()
+    model = [(code, False) for code in codes]
+    levels = found(codes)
+    del levels[1]
+    figures = agreement(model, levels)
+    assert math.isnan(figures["model_difference_lsb"])
+    assert figures["transistor_missing"] == 1
+
+
+def test_agreement_with_a_timeout_is_nan():
+    codes = ideal_codes()
+    model = [(code, False) for code in codes]
+    assert math.isnan(agreement(model, found(codes, timeouts={2}))["model_difference_lsb"])
+    model[0] = (codes[0], True)
+    figures = agreement(model, found(codes))
+    assert math.isnan(figures["model_difference_lsb"]) and figures["model_timeouts"] == 1
+
+
+def test_agreement_with_a_short_model_record_is_nan():
+    codes = ideal_codes()
+    model = [(code, False) for code in codes][:31]
+    assert math.isnan(agreement(model, found(codes))["model_difference_lsb"])
+
+
+def test_levels_follow_the_schedule():
+    conversions = [Conversion(SCHEDULE.close_ns(index) + 0.2, 100 + index, False) for index in range(1, 4)]
+    conversions.append(Conversion(SCHEDULE.close_ns(2) + 20.0, 7, False))
+    levels, off_schedule = by_level(conversions, SCHEDULE)
+    assert {level: conversion.code for level, conversion in levels.items()} == {0: 101, 1: 102, 2: 103}
+    assert off_schedule == 1
+
+
+def test_simulate_without_signoff_exits_nonzero(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT, "--simulate"], capture_output=True, text=True,
+                          cwd=tmp_path, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0

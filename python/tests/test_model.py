@@ -6,7 +6,7 @@ import pytest
 from jarasyncsar import model_bench, model_params
 from jarasyncsar.fft import spectrum_figures
 from jarasyncsar.model_params import CircuitError, NAMES, dac_shares, fit_lag, read_parameters, trip_bracket, write_parameters
-from jarasyncsar.records import RecordError, Conversion
+from jarasyncsar.records import RecordError
 
 POINTS = 8192
 CYCLES = 4093
@@ -200,43 +200,6 @@ def test_timed_out_sine_conversion_makes_sndr_nan():
     figures = model_bench.sine_figures(codes)
     assert figures["timeouts"] == 1
     assert math.isnan(figures["sndr_db"]) and math.isnan(figures["sfdr_db"])
-
-
-# AGREEMENT
-
-def transistors(codes, timeouts=()):
-    return dict(enumerate(codes)), set(timeouts)
-
-
-def test_agreement_is_the_largest_difference_in_either_direction():
-    model = [(10, False), (20, False), (30, False)]
-    assert model_bench.agreement(model, transistors([11, 20, 28]), 3)["max_difference_lsb"] == 2
-    assert model_bench.agreement(model, transistors([12, 20, 29]), 3)["max_difference_lsb"] == 2
-
-
-def test_agreement_with_a_missing_level_is_nan():
-    model = [(10, False), (20, False), (30, False)]
-    codes, timeouts = transistors([10, 20, 30])
-    del codes[1]
-    figures = model_bench.agreement(model, (codes, timeouts), 3)
-    assert math.isnan(figures["max_difference_lsb"])
-    assert figures["transistor_missing"] == 1
-
-
-def test_agreement_with_a_timeout_is_nan():
-    model = [(10, False), (20, False), (30, False)]
-    assert math.isnan(model_bench.agreement(model, transistors([10, 20, 30], timeouts=[2]), 3)["max_difference_lsb"])
-    model[0] = (10, True)
-    figures = model_bench.agreement(model, transistors([10, 20, 30]), 3)
-    assert math.isnan(figures["max_difference_lsb"]) and figures["model_timeouts"] == 1
-
-
-def test_transistor_codes_follow_the_schedule():
-    schedule = model_bench.RATE
-    conversions = [Conversion(schedule.close_ns(index) + 0.2, 100 + index, False) for index in range(1, 4)]
-    conversions.append(Conversion(schedule.close_ns(2) + 20.0, 7, False))  # off the schedule
-    codes, timeouts = model_bench.transistor_codes(conversions, schedule, 3)
-    assert codes == {0: 101, 1: 102, 2: 103} and not timeouts
 
 
 def test_bench_conditions_read_the_shared_file():
