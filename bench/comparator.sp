@@ -4,31 +4,24 @@ comparator offset and resolution with its sequencer load
 .include netlist/sar_comparator.spice
 .include netlist/sar_sequencer.spice
 
-* SUPPLY AND REFERENCES
+* SUPPLY
 vsup vdd 0 {vdd}
-xref vrefp vrefn vcm 0 bench_references
 
 * CLOCK
-* 5 ns period, 2.5 ns of evaluation, first rising edge at 3 ns. The drawn comparator
-* takes up to 2.2 ns to decide 0.1 mV at the slow corner and -40 C, which a 3 ns
-* clock cuts short. The stop time and the period in the control block follow it.
-.param period=5n start=3n
-vclk clk_src 0 pulse(0 {vdd} {start - 0.1n} 100p 100p {period/2 - 100p} {period})
+* One decision a run: clkc rises at 3 ns and stays high to the end of the run. The
+* drawn comparator takes up to 2.2 ns to decide 0.1 mV at the slow corner and -40 C.
+.param start=3n hold=12n
+vclk clk_src 0 pulse(0 {vdd} {start - 0.1n} 100p 100p {hold} 30n)
 xclkbuf clk_src clkc vdd 0 bench_buffer
 
 * INPUT
-* A ramp of 1 mV a cycle from -24 mV to +24 mV over 48 cycles, then single
-* decisions at +1, -1, +0.1 and -0.1 mV in cycles 48 to 51.
-.param vlow=-24m
-.param tramp0={start - period/2} tramp1={start + 47.5*period}
-.param tcase0={start + 47.75*period} tcase1={start + 48.75*period}
-.param tcase2={start + 49.75*period} tcase3={start + 50.75*period}
-vinp srcp 0 pwl(0 {vcm_v + vlow/2} {tramp0} {vcm_v + vlow/2} {tramp1} {vcm_v - vlow/2}
-+ {tcase0} {vcm_v - vlow/2} {tcase0 + 50p} {vcm_v + 0.5m} {tcase1} {vcm_v + 0.5m} {tcase1 + 50p} {vcm_v - 0.5m}
-+ {tcase2} {vcm_v - 0.5m} {tcase2 + 50p} {vcm_v + 0.05m} {tcase3} {vcm_v + 0.05m} {tcase3 + 50p} {vcm_v - 0.05m})
-vinn srcn 0 pwl(0 {vcm_v - vlow/2} {tramp0} {vcm_v - vlow/2} {tramp1} {vcm_v + vlow/2}
-+ {tcase0} {vcm_v + vlow/2} {tcase0 + 50p} {vcm_v - 0.5m} {tcase1} {vcm_v - 0.5m} {tcase1 + 50p} {vcm_v + 0.5m}
-+ {tcase2} {vcm_v + 0.5m} {tcase2 + 50p} {vcm_v - 0.05m} {tcase3} {vcm_v - 0.05m} {tcase3 + 50p} {vcm_v + 0.05m})
+* The control section sets the two halves of the differential input before each run.
+* They sit in series with the common mode, because an altered value is passed as text
+* with six digits, which would round 0.9000005 V to 0.900001 V.
+vcmp cmp 0 dc {vcm_v}
+vcmn cmn 0 dc {vcm_v}
+vinp srcp cmp dc 0
+vinn srcn cmn dc 0
 rsrcp srcp inp 100
 rsrcn srcn inn 100
 * top plate stand-in, about the 0.7 pF array of one side
@@ -45,70 +38,101 @@ xseq track ready outp outn seqclkc dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 done vdd 0 sar_sequencer
 cseqclkc seqclkc 0 15f
 
-* KLU takes 21 % less time here than the default solver, with the same figures.
+* KLU takes 37 % less time here than the default solver, with the same figures.
 .options klu
-
 .save v(clkc) v(outp) v(outn) v(ready) v(vdd)
-.tran 50p 263n
 
 .control
 set num_threads=1
-run
-let vh = mean(v(vdd)) / 2
-let tstart = 3n
-let period = 5n
-let tend = tstart + 52 * period
-let late = time gt tend - period / 4
-let wrong = 0
+let tstop = 7n
 
 * OFFSET
-* The first cycle that decides outp marks the trip point, placed half a step below
-* the input of that cycle. A trip point in the first cycle or after the ramp lies
-* outside it, so the offset is not known and the figure is nan.
-let outpaux = v(outp) * (1 - late) + 2 * vh * late
-meas tran tflip when outpaux=vh rise=1
-let cycle = floor((tflip - tstart) / period)
-let offset = -24m + (cycle + 0.5) * 1m - 0.5m
-let offset_mv = offset * 1e3
-if (cycle lt 1) or (cycle gt 47)
-  echo "offset_mv = nan"
-else
-  echo "offset_mv = $&offset_mv"
+* Each run decides once from reset, and the trip point is bisected from +-64 mV (eight
+* sigma of the mismatch offset) to a bracket of 0.03 mV. The ends are decided first:
+* a trip point outside them leaves the offset unknown, and the figure is nan.
+let low = -64m
+let high = 64m
+let inside = 0
+foreach end -64m 64m
+  let vp = $end / 2
+  let vn = -$end / 2
+  alter vinp dc = $&vp
+  alter vinn dc = $&vn
+  tran 50p $&tstop
+  meas tran outpend find v(outp) at=$&tstop
+  meas tran outnend find v(outn) at=$&tstop
+  if ($end lt 0) and (outpend lt outnend)
+    let inside = inside + 1
+  end
+  if ($end gt 0) and (outpend gt outnend)
+    let inside = inside + 1
+  end
+  destroy all
 end
 
-* A DECISION EVERY CYCLE
-let n = 0
-while n lt 52
-  let from = tstart + n * period
-  let to = from + period / 2
-  meas tran readymax max v(ready) from=$&from to=$&to
-  if readymax lt vh
-    let wrong = wrong + 1
+if inside eq 2
+  let step = 0
+  while step lt 12
+    let middle = (low + high) / 2
+    let vp = middle / 2
+    let vn = -middle / 2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+    tran 50p $&tstop
+    meas tran outpend find v(outp) at=$&tstop
+    meas tran outnend find v(outn) at=$&tstop
+    if outpend gt outnend
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy all
+    let step = step + 1
   end
-  let n = n + 1
+  let offset_mv = (low + high) / 2 * 1e3
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset_mv = nan"
 end
 
 * SMALL INPUTS
-let readyaux = v(ready) * (1 - late) + 2 * vh * late
-let decision = 0
-foreach n 48 49 50 51
-  let tclk = tstart + $n * period
-  let tsample = tclk + period / 2 - 0.1n
-  meas tran outpat find v(outp) at=$&tsample
-  if ($n eq 48) or ($n eq 50)
-    if outpat lt vh
-      let wrong = wrong + 1
-    end
-  else
-    if outpat gt vh
-      let wrong = wrong + 1
-    end
+* Single decisions at +1, -1, +0.1 and -0.1 mV from zero, not from the trip point. A
+* decision on the wrong side, or none by the end of the run, is wrong.
+let inputs = vector(4)
+let inputs[0] = 1m
+let inputs[1] = -1m
+let inputs[2] = 100u
+let inputs[3] = -100u
+let wrong = 0
+let index = 0
+foreach figure decision_plus_1mv_ns decision_minus_1mv_ns decision_plus_100uv_ns decision_minus_100uv_ns
+  let middle = inputs[index]
+  let vp = middle / 2
+  let vn = -middle / 2
+  alter vinp dc = $&vp
+  alter vinn dc = $&vn
+  tran 50p $&tstop
+  let vh = mean(v(vdd)) / 2
+  let late = time gt tstop - 0.1n
+  let readyaux = v(ready) * (1 - late) + 2 * vh * late
+  meas tran tedge when v(clkc)=vh rise=1
+  meas tran tready when readyaux=vh rise=1
+  meas tran outpend find v(outp) at=$&tstop
+  if (middle gt 0) and (outpend lt vh)
+    let wrong = wrong + 1
   end
-  let tclkfrom = tclk - 0.3n
-  meas tran tedge when v(clkc)=vh rise=1 td=$&tclkfrom
-  meas tran tready when readyaux=vh rise=1 td=$&tedge
-  let decision_ns = (tready - tedge) * 1e9
-  echo "decision_case$n = $&decision_ns"
+  if (middle lt 0) and (outpend gt vh)
+    let wrong = wrong + 1
+  end
+  if tready gt tstop - 0.1n
+    let wrong = wrong + 1
+    echo "$figure = nan"
+  else
+    let decision_ns = (tready - tedge) * 1e9
+    echo "$figure = $&decision_ns"
+  end
+  destroy all
+  let index = index + 1
 end
 echo "wrong_decisions = $&wrong"
 .endc
