@@ -22,14 +22,19 @@ xpresetn_n topn reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=
 xpresetp_n topn resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIT STEPS
-* Bit k goes to its reference (dp high) for 4 ns from 3 ns + (7 - k) * 8 ns, the others at vcm.
+* Bit k goes to its reference (dp high) for its held time, the others at vcm. Bits 7 to 5
+* are held 3.9 ns, because their plateaus still creep at tt and ff while the references
+* recover, and bits 4 to 1 for 3.0 ns, 0.58 ns more than bit 4 needs at ss to come within
+* 0.002 LSB. Each return to vcm gets the time that it needs at ss, -40 C, where the vcm
+* switches are slowest, plus 0.25 ns: 3.8 ns after bit 7, 3.5 after bit 6, 3.25 after
+* bit 5, 3.65 after bit 4, 4.0 after bit 3 and 3.2 after bit 2.
 vdp7 dp7_s vss pulse(0 {vdd} 3n 100p 100p 3.9n 100n)
-vdp6 dp6_s vss pulse(0 {vdd} 11n 100p 100p 3.9n 100n)
-vdp5 dp5_s vss pulse(0 {vdd} 19n 100p 100p 3.9n 100n)
-vdp4 dp4_s vss pulse(0 {vdd} 27n 100p 100p 3.9n 100n)
-vdp3 dp3_s vss pulse(0 {vdd} 35n 100p 100p 3.9n 100n)
-vdp2 dp2_s vss pulse(0 {vdd} 43n 100p 100p 3.9n 100n)
-vdp1 dp1_s vss pulse(0 {vdd} 51n 100p 100p 3.9n 100n)
+vdp6 dp6_s vss pulse(0 {vdd} 10.8n 100p 100p 3.9n 100n)
+vdp5 dp5_s vss pulse(0 {vdd} 18.3n 100p 100p 3.9n 100n)
+vdp4 dp4_s vss pulse(0 {vdd} 25.55n 100p 100p 3n 100n)
+vdp3 dp3_s vss pulse(0 {vdd} 32.3n 100p 100p 3n 100n)
+vdp2 dp2_s vss pulse(0 {vdd} 39.4n 100p 100p 3n 100n)
+vdp1 dp1_s vss pulse(0 {vdd} 45.7n 100p 100p 3n 100n)
 xbuf_dp7 dp7_s dp7 vdd vss bench_buffer
 xbuf_dp6 dp6_s dp6 vdd vss bench_buffer
 xbuf_dp5 dp5_s dp5 vdd vss bench_buffer
@@ -55,7 +60,7 @@ xcomparator topp topn clkc outp outn ready vdd vss sar_comparator
 
 .control
 save v(topp) v(topn) v(dp7)
-tran 10p 59n
+tran 10p 48.8n
 
 * STAIRCASE
 * The post script takes each weight from the plateaus before each step and before its

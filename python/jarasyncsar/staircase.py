@@ -10,17 +10,20 @@ from jarasyncsar.records import RecordError, crossings
 BITS = range(7, 0, -1)  # bits with a capacitor
 
 # STEP TIMES OF THE DECK
-# dp of bit k rises at 3 ns + (7 - k) * 8 ns and falls 3.9 ns later (plus its 100 ps edge).
-FIRST_STEP = 3e-9
-PITCH = 8e-9
-HELD = 3.9e-9
+# dp of bit k rises at the first time and falls the second later (plus its 100 ps edge).
+STEPS = {7: (3.0e-9, 3.9e-9), 6: (10.8e-9, 3.9e-9), 5: (18.3e-9, 3.9e-9), 4: (25.55e-9, 3.0e-9),
+         3: (32.3e-9, 3.0e-9), 2: (39.4e-9, 3.0e-9), 1: (45.7e-9, 3.0e-9)}
 PLATEAU = 0.5e-9  # fitted just before each step and just before its return
 
 SETTLE_BAND = LSB / 4
 
 
 def step_time(bit):
-    return FIRST_STEP + (7 - bit) * PITCH
+    return STEPS[bit][0]
+
+
+def held(bit):
+    return STEPS[bit][1]
 
 
 def plateau(time, values, start, stop):
@@ -41,15 +44,15 @@ def steps(time, difference):
 
     A bit set to 1 moves its P plate to vrefn and its N plate to vrefp, so every step is negative.
     """
-    last = step_time(1) + HELD
-    if time[0] > FIRST_STEP - PLATEAU or time[-1] < last:
+    first, last = step_time(7) - PLATEAU, step_time(1) + held(1)
+    if time[0] > first or time[-1] < last:
         raise RecordError(f"the staircase covers {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns, "
-                          f"not {(FIRST_STEP - PLATEAU) * 1e9:.2f} to {last * 1e9:.2f} ns")
+                          f"not {first * 1e9:.2f} to {last * 1e9:.2f} ns")
     found = {}
     for bit in BITS:
         start = step_time(bit)
         before = plateau(time, difference, start - PLATEAU, start)
-        after = plateau(time, difference, start + HELD - PLATEAU, start + HELD)
+        after = plateau(time, difference, start + held(bit) - PLATEAU, start + held(bit))
         found[bit] = (after - before, after)
     return found
 
@@ -69,7 +72,7 @@ def weights(found):
 
 def settle_ns(time, difference, drive, settled_level, bit=7):
     """Time from the bit's dp crossing half its swing to the last entry of the difference into ±1/4 LSB of its plateau."""
-    start, stop = step_time(bit), step_time(bit) + HELD
+    start, stop = step_time(bit), step_time(bit) + held(bit)
     edges = crossings(time, drive, (np.max(drive) + np.min(drive)) / 2, rising=True)
     edges = edges[(edges >= start) & (edges <= stop)]
     window = (time >= start) & (time <= stop)

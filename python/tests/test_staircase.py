@@ -5,7 +5,7 @@ import pytest
 
 from jarasyncsar.dac_weights import figures, measure, read_weights
 from jarasyncsar.records import RecordError
-from jarasyncsar.staircase import BITS, HELD, LSB, SETTLE_BAND, step_time
+from jarasyncsar.staircase import BITS, LSB, SETTLE_BAND, held, step_time
 
 STEP = 10e-12
 TAU = 0.15e-9  # settling of the synthetic top plates
@@ -15,17 +15,17 @@ DELAY = 0.13e-9  # dp's buffer, from the source edge to its half swing
 KNOWN = [0.5 * 1.006, 0.25 * 0.995, 0.125 * 1.002, 0.0625, 0.03125 * 0.99, 0.015625 * 1.01, 0.0078125]
 
 
-def staircase(known=KNOWN, stop=59e-9, vdd=1.8, tau=TAU):
+def staircase(known=KNOWN, stop=48.8e-9, vdd=1.8, tau=TAU):
     """Top-plate difference and dp7 as the deck would see them: each bit falls by its weight, then returns."""
     time = np.arange(0, stop + STEP / 2, STEP)
     difference = np.zeros_like(time)
     for bit, weight in zip(BITS, known):
-        rise, fall = step_time(bit) + DELAY, step_time(bit) + HELD + 0.1e-9 + DELAY
+        rise, fall = step_time(bit) + DELAY, step_time(bit) + held(bit) + 0.1e-9 + DELAY
         on = np.clip(time - rise, 0, None)
         off = np.clip(time - fall, 0, None)
         difference -= weight * ((time >= rise) * (1 - np.exp(-on / tau)) - (time >= fall) * (1 - np.exp(-off / tau)))
     dp7 = vdd * np.clip((time - step_time(7) - DELAY) / 0.1e-9 + 0.5, 0, 1)
-    dp7 -= vdd * np.clip((time - step_time(7) - HELD - 0.1e-9 - DELAY) / 0.1e-9 + 0.5, 0, 1)
+    dp7 -= vdd * np.clip((time - step_time(7) - held(7) - 0.1e-9 - DELAY) / 0.1e-9 + 0.5, 0, 1)
     return time, difference, dp7
 
 
@@ -47,11 +47,12 @@ def test_known_staircase_gives_known_weights(tmp_path):
 
 
 def test_creeping_plateaus_are_read_at_their_ends(tmp_path):
-    # a drift of 0.5 mV/ns adds 1.95 mV between the end of each plateau before a step and the end of the one after it
+    # a drift of 0.5 mV/ns adds 0.5 mV for each ns that a bit is held, between the end of
+    # the plateau before its step and the end of the one after it: 1.95 mV for bit 7, 1.5 mV for bit 1
     time, difference, dp7 = staircase()
     result = measure(write(tmp_path, time, difference + 0.5e6 * time, dp7))
     assert result["w7"] == pytest.approx(KNOWN[0] - 1.95e-3, abs=1e-6)
-    assert result["w1"] == pytest.approx(KNOWN[6] - 1.95e-3, abs=1e-6)
+    assert result["w1"] == pytest.approx(KNOWN[6] - 1.5e-3, abs=1e-6)
 
 
 def test_weights_are_left_for_the_plots(tmp_path):
@@ -96,7 +97,7 @@ def test_step_of_the_wrong_sign_fails(tmp_path):
 
 def test_staircase_that_stops_early_fails(tmp_path):
     with pytest.raises(RecordError):
-        measure(write(tmp_path, *staircase(stop=50e-9)))
+        measure(write(tmp_path, *staircase(stop=44e-9)))
 
 
 def test_staircase_that_starts_late_fails(tmp_path):
@@ -108,7 +109,7 @@ def test_staircase_that_starts_late_fails(tmp_path):
 
 def test_staircase_with_a_gap_fails(tmp_path):
     time, difference, dp7 = staircase()
-    kept = (time < step_time(3) + 3.0e-9) | (time > step_time(3) + HELD + 0.05e-9)
+    kept = (time < step_time(3) + held(3) - 0.9e-9) | (time > step_time(3) + held(3) + 0.05e-9)
     with pytest.raises(RecordError):
         measure(write(tmp_path, time[kept], difference[kept], dp7[kept]))
 
