@@ -5,9 +5,6 @@ whole converter, 32 DC levels at 25 MS/s
 .include bench/whole_converter.spice
 .include bench/stimulus_25msps.spice
 
-* looser timestep control for the XSPICE devices (bench/whole_converter.spice)
-.options xtrtol=4
-
 * The codes come from the control's log, so only one node is kept.
 .save v(done)
 .tran 1n {stop_ns*1n}

@@ -4,9 +4,6 @@ whole converter, switched capacitance of the comparator and the sequencer at 16 
 * saved. python/jarasyncsar/energy.py writes the .save lines from signoff's netlist and
 * includes them with the harness, the stimulus and the metered top netlist.
 
-* looser timestep control for the XSPICE devices (bench/whole_converter.spice)
-.options xtrtol=4
-
 .tran 1n {stop_ns*1n}
 
 .control

@@ -4,9 +4,6 @@ whole converter, supply power of each block at 16 MS/s with a -1 dBFS sine
 .include bench/whole_converter.spice
 .include bench/stimulus_power.spice
 
-* looser timestep control for the XSPICE devices (bench/whole_converter.spice)
-.options xtrtol=4
-
 .include bench/metered_adc.spice
 
 .save v(vdd) i(vsupply) v(xref.vrefp_s) i(v.xref.vrefp_src) v(xref.vrefn_s) i(v.xref.vrefn_src)

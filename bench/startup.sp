@@ -5,9 +5,6 @@ whole converter, start-up from a 100 ns supply ramp
 .include bench/whole_converter.spice
 .include bench/stimulus_startup.spice
 
-* looser timestep control for the XSPICE devices (bench/whole_converter.spice)
-.options xtrtol=4
-
 .save v(dp7) v(dp6) v(dp5) v(dp4) v(dp3) v(dp2) v(dp1) v(dp0)
 + v(dn7) v(dn6) v(dn5) v(dn4) v(dn3) v(dn2) v(dn1) v(dn0)
 .tran 1n {stop_ns*1n}

@@ -4,11 +4,10 @@
 
 * KLU runs this size of circuit about 1.7 times faster than the default solver.
 * With any XSPICE device in a deck ngspice sets trtol to xtrtol, 1 by default, and takes
-* about 2.5 times the timepoints. At 4 a conversion costs two thirds of the time, the
-* codes are unchanged and the top plates stay within 0.13 mV of xtrtol 1 at tt and ss,
-* but the bit loop runs about 2 % long. At 6 the first conversion after reset decided a
-* bit wrongly. Each deck sets xtrtol itself, because ngspice keeps the first value given:
-* 4 where codes and power are measured, the default where time is.
+* about 2.5 times the timepoints. Every deck keeps ngspice's default xtrtol, since looser
+* settings decided codes wrongly at ff: at 4 a near-Nyquist sine through the extracted
+* converter lost 5 dB of SNDR there, with samples up to 1.5 LSB off, and at 6 the first
+* conversion after reset decided a bit wrongly.
 .options klu
 
 xref vrefp vrefn vcm 0 bench_references_ramped ramp={ramp_ns*1n}
