@@ -606,10 +606,13 @@ foreach name {sar_sequencer sar_seq_slice sar_seq_clkgen seq_scratch} {
 # x of the lanes that run through the rows, on metal3 or, for seq_m4_nets, metal4.
 # Every slice column is 1.3 um wide, so a lane sits on a column's gate stub or in a gap.
 # The generator sits between bit 4 and bit 3, so each half of the slices has its own
-# clock lanes at x_ck2 and x_ck3, which end in the generator.
+# clock lanes at x_ck2 and x_ck3, which end in the generator. The track port's lane
+# comes down from the top to the gate of the track inverter (generator column 17) and
+# touches nothing else, and clear leaves the generator on x_clear to every slice.
 set x_ready 0.6
 set x_ck2 3.2
-set x_track 4.5
+set x_clear 4.5
+set x_track 22.7
 set x_ck3 5.8
 set x_qb 7.75
 set x_q 9.05
@@ -622,10 +625,10 @@ set x_dp0 26.6
 lappend seq_m4_nets ck2lo ck3lo ck2hi ck3hi
 
 # CLKC GENERATOR
-# Clock gates of the lower and upper slices, the track delay, the resolved NAND4s below
-# the slices' resn lanes, go, the clkc driver and done.
+# Clock gates of the lower and upper slices, the track buffer and delay, the resolved
+# NAND4s below the slices' resn lanes, go, the clkc driver and done.
 seq_cell_new sar_seq_clkgen
-set gen_rows {vss 0 ntop 2.9 t0 3.45 tracks 9 pitch 0.42 pbot 7.41 vdd 10.89}
+set gen_rows {vss 0 ntop 2.9 t0 3.45 tracks 10 pitch 0.42 pbot 7.83 vdd 11.31}
 set gen_columns {
     {{ready 1 0.15 vdd ck2lo} {ready 0.84 0.15 vss ck2lom2}}
     {{q4 0.42 0.15 ck2lo vdd} {q4 0.84 0.15 ck2lom2 ck2lom1}}
@@ -644,7 +647,9 @@ set gen_columns {
     {{ck2bhi 2 0.15 ck3hipm ck3hi} {ck2bhi 0.42 0.15 ck3hi vss}}
     {{ck2hi 0.84 0.15 vdd ck2bhi} {ck2hi 0.42 0.15 vss ck2bhi}}
     {{ck3hi 0.84 0.15 vdd ck3bhi} {ck3hi 0.42 0.15 vss ck3bhi}}
-    {{track 0.84 0.15 vdd trackb} {track 0.42 0.15 vss trackb}}
+    {{track 1.68 0.15 vdd trackb} {track 0.42 0.15 vss trackb}}
+    {{trackb 2 0.15 vdd clear} {trackb 1 0.15 vss clear}}
+    {{trackb 2 0.15 clear vdd} {trackb 1 0.15 clear vss}}
     {{trackb 1 0.15 vdd trackdly} {trackb 0.42 0.5 vss trackdly}}
     {{trackdly 0.42 0.5 vdd trackd} {trackdly 0.84 0.15 vss trackd}}
     {{resn4 0.84 0.15 vdd curhi} {resn4 1 0.15 vss curhim3}}
@@ -666,7 +671,7 @@ set gen_columns {
     {{dn0 0.84 0.15 donem doneb} {dn0 0.42 0.15 doneb vss}}
 }
 set gen_lanes {
-    0 ck2lo 2 ck2lo 3 {ck3lopm -} 4 {ck3lopm ck3lo} 5 ck3lo 6 ck2blo 7 ck3blo 8 enhi 9 ck2hi 11 ck2hi 12 {ck3hipm -} 13 {ck3hipm ck3hi} 14 ck3hi 15 ck2bhi 16 ck3bhi 17 trackb 18 trackdly 19 trackd 20 curhi 22 curhi 23 curhi 24 curlo 26 curlo 27 curlo 28 go 30 go 31 clkcb 32 clkcb 33 clkc 34 done 35 doneb 36 doneb
+    0 ck2lo 2 ck2lo 3 {ck3lopm -} 4 {ck3lopm ck3lo} 5 ck3lo 6 ck2blo 7 ck3blo 8 enhi 9 ck2hi 11 ck2hi 12 {ck3hipm -} 13 {ck3hipm ck3hi} 14 ck3hi 15 ck2bhi 16 ck3bhi 17 trackb 18 clear 20 trackdly 21 trackd 22 curhi 24 curhi 25 curhi 26 curlo 28 curlo 29 curlo 30 go 32 go 33 clkcb 34 clkcb 35 clkc 36 done 37 doneb 38 doneb
 }
 set gen_tracks {
     done 0 resn0 0 resn1 0 resn2 0 resn3 0 resn4 0 resn5 0 resn6 0 resn7 0 track 0 trackb 0 trackdly 0
@@ -678,18 +683,19 @@ set gen_tracks {
     ck3lo 6
     ck3blo 7
     ck2blo 8 ck3lopm 8
+    clear 9
 }
 set gen_points [list ck2lo $x_ck2 1 ck3lo $x_ck3 1 ck2hi $x_ck2 1 ck3hi $x_ck3 1 \
-    track $x_track 1 ready $x_ready 1 q4 $x_q 1 dp0 $x_dp0 1 dn0 $x_dn0 1]
+    track $x_track 1 clear $x_clear 1 ready $x_ready 1 q4 $x_q 1 dp0 $x_dp0 1 dn0 $x_dn0 1]
 set width [seq_row $gen_columns $gen_lanes $gen_tracks $gen_points $gen_rows]
 array set gen_track $gen_tracks
 
 # resn lands on the gate stub of its NAND4 input
-foreach k {4 5 6 7 0 1 2 3} column {20 21 22 23 24 25 26 27} {
+foreach k {4 5 6 7 0 1 2 3} column {22 23 24 25 26 27 28 29} {
     set x_resn($k) $seq_col_x($column)
     seq_via2 $x_resn($k) $seq_track_y(0)
 }
-set gen_height 11.99
+set gen_height 12.41
 seq_supply $gen_rows $gen_height
 array set gen_y [array get seq_track_y]
 array set gen_lane [array get seq_lane_x]
@@ -702,7 +708,7 @@ foreach net {ck2hi ck3hi} x [list $x_ck2 $x_ck3] {
 foreach net {ck2lo ck3lo} x [list $x_ck2 $x_ck3] {
     seq_m4 $x $gen_y($gen_track($net)) $gen_height
 }
-foreach x [list $x_track $x_q $x_qb] {
+foreach x [list $x_clear $x_q $x_qb] {
     seq_m3 $x 0 $gen_height
 }
 foreach x [list $x_outp $x_outn] {
@@ -719,8 +725,8 @@ set slice_height 8.82
 set slice_columns {
     {{qin 0.42 0.15 vdd s1} {qin 0.42 0.15 vss n1}}
     {{ck2 0.42 0.15 s1 n1} {ck2 0.42 0.15 vss s3}}
-    {{track 0.42 0.15 vdd s2} {n1 0.42 0.15 s3 n2}}
-    {{ck2 0.42 0.15 s2 n2} {track 0.42 0.15 n2 vss}}
+    {{clear 0.42 0.15 vdd s2} {n1 0.42 0.15 s3 n2}}
+    {{ck2 0.42 0.15 s2 n2} {clear 0.42 0.15 n2 vss}}
     {{n2 0.42 0.15 vdd qb} {ck3 0.64 0.15 vss s4}}
     {{} {n2 0.64 0.15 s4 qb}}
     {{qb 0.84 0.15 vdd q} {qb 0.42 0.15 vss q}}
@@ -729,12 +735,12 @@ set slice_columns {
     {{token 0.42 0.15 vdd mpp} {token 0.64 0.15 vss msp}}
     {{outp 0.42 0.15 mpp vdd} {outp 0.64 0.15 msp dbp}}
     {{dp 0.42 0.15 mpp dbp} {dp 0.42 0.15 dbp vss}}
-    {{track 1.68 0.15 vdd mdp} {track 0.42 0.15 vss dp}}
+    {{clear 1.68 0.15 vdd mdp} {clear 0.42 0.15 vss dp}}
     {{dbp 1.68 0.15 mdp dp} {dbp 0.42 0.15 dp vss}}
     {{token 0.42 0.15 vdd mpn} {token 0.64 0.15 vss msn}}
     {{outn 0.42 0.15 mpn vdd} {outn 0.64 0.15 msn dbn}}
     {{dn 0.42 0.15 mpn dbn} {dn 0.42 0.15 dbn vss}}
-    {{track 1.68 0.15 vdd mdn} {track 0.42 0.15 vss dn}}
+    {{clear 1.68 0.15 vdd mdn} {clear 0.42 0.15 vss dn}}
     {{dbn 1.68 0.15 mdn dn} {dbn 0.42 0.15 dn vss}}
     {{token 0.84 0.15 vdd resn} {token 0.64 0.15 vss resnm}}
     {{dp 0.42 0.15 resn resnp} {dp 0.64 0.15 resnm resn}}
@@ -749,13 +755,13 @@ set slice_lanes {
 set slice_tracks {
     n1 0 ck3 0 qbin 0 token 0 resnm 0
     qin 1 dn 1
-    track 2 resn 2
+    clear 2 resn 2
     n2 3 q 3 dbp 3 dbn 3
     ck2 4 qb 4 outp 4 outn 4
     mpp 5 mpn 5
     dp 6
 }
-set slice_points [list ck2 $x_ck2 1 track $x_track 1 ck3 $x_ck3 1 \
+set slice_points [list ck2 $x_ck2 1 clear $x_clear 1 ck3 $x_ck3 1 \
     outp $x_outp 1 outn $x_outn 1 \
     q $x_q 0 qin $x_q 0 qb $x_qb 0 qbin $x_qb 0]
 foreach k {0 1 2 3 4 5 6 7} {
@@ -765,7 +771,7 @@ seq_row $slice_columns $slice_lanes $slice_tracks $slice_points $slice_rows $wid
 array set slice_y [array get seq_track_y]
 array set slice_lane [array get seq_lane_x]
 seq_supply $slice_rows $slice_height
-paint_um m3 [expr {$x_track - 0.15}] 0 [expr {$x_track + 0.15}] $slice_height
+paint_um m3 [expr {$x_clear - 0.15}] 0 [expr {$x_clear + 0.15}] $slice_height
 foreach x [list $x_outp $x_outn] {
     paint_um m4 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] $slice_height
 }
@@ -825,6 +831,10 @@ foreach x [list $x_dp0 $x_dn0] net {dp0 dn0} track {6 1} {
     seq_m3 $x $y [expr {$gen_base + $gen_y($gen_track($net))}]
 }
 
+# track from its pin down to the track inverter
+paint_um m3 [expr {$x_track - 0.15}] [expr {$gen_base + $gen_y($gen_track(track)) - 0.165}] \
+    [expr {$x_track + 0.15}] $top
+
 # PORTS
 # ready enters at the generator's left edge, the other inputs at the top.
 set index 1
@@ -840,7 +850,7 @@ foreach {name x layer half} [list outp $x_outp m4 0.17 outn $x_outn m4 0.17] {
     incr index
 }
 set y [expr {$gen_base + $gen_y($gen_track(clkc))}]
-seq_pin clkc $index m2 [expr {$gen_lane(33) - 0.16}] [expr {$y - 0.13}] [expr {$gen_lane(33) + 0.16}] [expr {$y + 0.13}]
+seq_pin clkc $index m2 [expr {$gen_lane(35) - 0.16}] [expr {$y - 0.13}] [expr {$gen_lane(35) + 0.16}] [expr {$y + 0.13}]
 incr index
 foreach rail {dp dn} lane {13 18} track {6 1} {
     foreach k {7 6 5 4 3 2 1 0} {
@@ -851,7 +861,7 @@ foreach rail {dp dn} lane {13 18} track {6 1} {
     }
 }
 set y [expr {$gen_base + $gen_y($gen_track(done))}]
-seq_pin done $index m2 [expr {$gen_lane(34) - 0.16}] [expr {$y - 0.13}] [expr {$gen_lane(34) + 0.16}] [expr {$y + 0.13}]
+seq_pin done $index m2 [expr {$gen_lane(36) - 0.16}] [expr {$y - 0.13}] [expr {$gen_lane(36) + 0.16}] [expr {$y + 0.13}]
 incr index
 foreach name {vdd vss} x [list $x_vdd $x_vss] {
     seq_pin $name $index m3 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] $top

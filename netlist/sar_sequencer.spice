@@ -22,14 +22,14 @@ xck3blo ck3lo ck3blo vdd vss sar_seq_inv
 * BIT SLICES
 * thermometer: stage s is set after s decisions, token[7-s] = q[s] and not q[s+1].
 * Slice k holds stage 8-k, so the first slice takes vdd and vss as the q and qb before it.
-xslice7 vdd vss ck2hi ck3hi track outp outn q1 qb1 dp7 dn7 resn7 vdd vss sar_seq_slice
-xslice6 q1 qb1 ck2hi ck3hi track outp outn q2 qb2 dp6 dn6 resn6 vdd vss sar_seq_slice
-xslice5 q2 qb2 ck2hi ck3hi track outp outn q3 qb3 dp5 dn5 resn5 vdd vss sar_seq_slice
-xslice4 q3 qb3 ck2hi ck3hi track outp outn q4 qb4 dp4 dn4 resn4 vdd vss sar_seq_slice
-xslice3 q4 qb4 ck2lo ck3lo track outp outn q5 qb5 dp3 dn3 resn3 vdd vss sar_seq_slice
-xslice2 q5 qb5 ck2lo ck3lo track outp outn q6 qb6 dp2 dn2 resn2 vdd vss sar_seq_slice
-xslice1 q6 qb6 ck2lo ck3lo track outp outn q7 qb7 dp1 dn1 resn1 vdd vss sar_seq_slice
-xslice0 q7 qb7 ck2lo ck3lo track outp outn q8 qb8 dp0 dn0 resn0 vdd vss sar_seq_slice
+xslice7 vdd vss ck2hi ck3hi clear outp outn q1 qb1 dp7 dn7 resn7 vdd vss sar_seq_slice
+xslice6 q1 qb1 ck2hi ck3hi clear outp outn q2 qb2 dp6 dn6 resn6 vdd vss sar_seq_slice
+xslice5 q2 qb2 ck2hi ck3hi clear outp outn q3 qb3 dp5 dn5 resn5 vdd vss sar_seq_slice
+xslice4 q3 qb3 ck2hi ck3hi clear outp outn q4 qb4 dp4 dn4 resn4 vdd vss sar_seq_slice
+xslice3 q4 qb4 ck2lo ck3lo clear outp outn q5 qb5 dp3 dn3 resn3 vdd vss sar_seq_slice
+xslice2 q5 qb5 ck2lo ck3lo clear outp outn q6 qb6 dp2 dn2 resn2 vdd vss sar_seq_slice
+xslice1 q6 qb6 ck2lo ck3lo clear outp outn q7 qb7 dp1 dn1 resn1 vdd vss sar_seq_slice
+xslice0 q7 qb7 ck2lo ck3lo clear outp outn q8 qb8 dp0 dn0 resn0 vdd vss sar_seq_slice
 
 * CURRENT BIT RESOLVED
 * the rising edges of curhi and curlo and the fall of go are on the store path
@@ -48,10 +48,21 @@ xdone2 doneb done vdd vss sar_seq_inv wn=0.64 wp=1.26
 * first rise waits for track to have been low for the sampler turn-off delay. done holds
 * go low once bit 0 is stored, which stops the loop.
 xgo curhi curlo done go vdd vss sar_seq_nor3
-xtrkinv track trackb vdd vss sar_seq_inv
 xtrkdly trackb trackd vdd vss sar_seq_delay2
 xclkb go trackd clkcb vdd vss sar_seq_nand2 wn=1 wp=1
 xclk clkcb clkc vdd vss sar_seq_inv wn=1 wp=2
+
+* TRACK BUFFER
+* The track port sees only this inverter, about 11 fF with its lane. The wide PMOS
+* drives trackb's rise, which starts the first clkc, and the narrow NMOS delays the
+* rise of clear, which is the control's hold margin on dp/dn.
+xtrkinv track trackb vdd vss sar_seq_inv wn=0.42 wp=1.68
+* clear copies track to the clear gates of the sixteen bit rails and eight token
+* stages, about 70 fF of gates and 70 fF of lanes. Two fingers of 1 / 2 um give a
+* fan-out near 13. clear falls 0.28 ns after track at ss, -40 C, and 0.21 ns at ff,
+* against 1.24 and 0.70 ns to the first clkc.
+xclear1 trackb clear vdd vss sar_seq_inv wn=1 wp=2
+xclear2 trackb clear vdd vss sar_seq_inv wn=1 wp=2
 .ends
 
 * GATES
@@ -128,30 +139,30 @@ xpc y c m2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} p
 
 * BIT SLICE
 * token stage, its decode, bit register and the slice's share of the resolved logic
-.subckt sar_seq_slice qin qbin ck2 ck3 track outp outn q qb dp dn resn vdd vss
-xff qin ck2 ck3 track q qb vdd vss sar_seq_tspc
+.subckt sar_seq_slice qin qbin ck2 ck3 clear outp outn q qb dp dn resn vdd vss
+xff qin ck2 ck3 clear q qb vdd vss sar_seq_tspc
 xtok qbin q token vdd vss sar_seq_nor2 wn=0.64 wp=1
-xp token outp track dp vdd vss sar_seq_rail
-xn token outn track dn vdd vss sar_seq_rail
+xp token outp clear dp vdd vss sar_seq_rail
+xn token outn clear dn vdd vss sar_seq_rail
 * resn is taken from the bit rails in one gate. The series pull-ups only restore it
 * at clear, so they are small.
 xresn token dp dn resn vdd vss sar_seq_oai21
 .ends
 
 * TSPC STAGE
-* Positive-edge TSPC flip-flop cleared by track, which discharges the precharged node.
-* The precharge is blocked during track so the clear never fights it. Every clocked gate
+* Positive-edge TSPC flip-flop. clear, the sequencer's copy of track, discharges the
+* precharged node and blocks the precharge, so the two never fight. Every clocked gate
 * is at the minimum width, because the clock lanes are the largest switched load of the
 * block. Only the output stage, which moves the token, is wider.
-.subckt sar_seq_tspc d ck2 ck3 track q qb vdd vss
+.subckt sar_seq_tspc d ck2 ck3 clear q qb vdd vss
 xp1a s1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp1b n1 ck2 s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn1 n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp2a s2 track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2a s2 clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp2b n2 ck2 s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn2a n2 n1 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn2b s3 ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn2r n2 track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2r n2 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp3 qb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the fall of qb moves the token and is on the loop
 xn3a qb n2 s4 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
@@ -162,21 +173,21 @@ xqp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 
 * BIT RAIL
 * Static set-reset rail, set by token and its comparator output, held by its own output
-* and cleared by track. It takes no ready, because the token moves only after both
-* comparator outputs are back in reset. The set pair is at the width where the store
-* still leaves the loop faster than before (sequencer bench at ss).
-.subckt sar_seq_rail token out track d vdd vss
+* and cleared by clear, the copy of track. It takes no ready, because the token moves
+* only after both comparator outputs are back in reset. The set pair is at the width
+* where the store still leaves the loop faster than before (sequencer bench at ss).
+.subckt sar_seq_rail token out clear d vdd vss
 xnout db out ms vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xntok ms token vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xnhold db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xptok mp token vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpout mp out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xphold db d mp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xntrk d track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnclr d clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xndb d db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * d drives the DAC driver and 20 fF of port and lane through two pull-ups in series, at
 * the widest that the slice row takes
-xptrk md track vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpclr md clear vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xpdb d db md vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends
 

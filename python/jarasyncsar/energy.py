@@ -39,8 +39,9 @@ GROUPS = [
     ("sequencer", "token stages", r"^xseq\.(q[b]?\d|xslice\d_xff_|xslice\d_token|xslice\d_xtok_)"),
     ("sequencer", "set gates and bit registers", r"^xseq\.xslice\d_x[pn]_"),
     ("sequencer", "resn and the dp/dn lanes", r"^xseq\.(resn\d|xslice\d_xresn_)|^(dp|dn)\d$"),
+    ("sequencer", "track buffer and clear lanes", r"^xseq\.(trackb|clear)$"),
     ("sequencer", "clkc generator and delay lines",
-     r"^clkc$|^done$|^xseq\.(clkcb|go|god|trackb|trackd|curhi|curlo|doneb|xcur|xgo|xclk|xdacdly|xtrkdly|xdone)"),
+     r"^clkc$|^done$|^xseq\.(clkcb|go|god|trackd|curhi|curlo|doneb|xcur|xgo|xclk|xdacdly|xtrkdly|xdone)"),
 ]
 
 
