@@ -608,10 +608,10 @@ foreach name {sar_sequencer sar_seq_slice sar_seq_clkgen seq_scratch} {
 # The generator sits between bit 4 and bit 3, so each half of the slices has its own
 # clock lanes at x_ck2 and x_ck3, which end in the generator. The track port's lane
 # comes down from the top to the gate of the track inverter (generator column 17) and
-# touches nothing else, and clear leaves the generator on x_clear to every slice.
+# touches nothing else. clear goes up and down to every slice on the gate stub of the
+# second finger of its driver (column 19).
 set x_ready 0.6
 set x_ck2 3.2
-set x_clear 4.5
 set x_track 22.7
 set x_ck3 5.8
 set x_qb 7.75
@@ -622,13 +622,14 @@ set x_vdd 16.2
 set x_outn 20.1
 set x_dn0 24.65
 set x_dp0 26.6
+set x_clear 25.3
 lappend seq_m4_nets ck2lo ck3lo ck2hi ck3hi
 
 # CLKC GENERATOR
 # Clock gates of the lower and upper slices, the track buffer and delay, the resolved
 # NAND4s below the slices' resn lanes, go, the clkc driver and done.
 seq_cell_new sar_seq_clkgen
-set gen_rows {vss 0 ntop 2.9 t0 3.45 tracks 10 pitch 0.42 pbot 7.83 vdd 11.31}
+set gen_rows {vss 0 ntop 2.9 t0 3.45 tracks 9 pitch 0.42 pbot 7.41 vdd 10.89}
 set gen_columns {
     {{ready 1 0.15 vdd ck2lo} {ready 0.84 0.15 vss ck2lom2}}
     {{q4 0.42 0.15 ck2lo vdd} {q4 0.84 0.15 ck2lom2 ck2lom1}}
@@ -676,14 +677,13 @@ set gen_lanes {
 set gen_tracks {
     done 0 resn0 0 resn1 0 resn2 0 resn3 0 resn4 0 resn5 0 resn6 0 resn7 0 track 0 trackb 0 trackdly 0
     ck2bhi 1 dn0 1 ready 1
-    ck2hi 2 dp0 2
+    ck2hi 2 clear 2 dp0 2
     ck3hi 3 clkc 3 clkcb 3 doneb 3 trackd 3
     ck3bhi 4 curhi 4 go 4 q4 4
     ck2lo 5 ck3hipm 5 curlo 5 enhi 5
     ck3lo 6
     ck3blo 7
     ck2blo 8 ck3lopm 8
-    clear 9
 }
 set gen_points [list ck2lo $x_ck2 1 ck3lo $x_ck3 1 ck2hi $x_ck2 1 ck3hi $x_ck3 1 \
     track $x_track 1 clear $x_clear 1 ready $x_ready 1 q4 $x_q 1 dp0 $x_dp0 1 dn0 $x_dn0 1]
@@ -695,7 +695,7 @@ foreach k {4 5 6 7 0 1 2 3} column {22 23 24 25 26 27 28 29} {
     set x_resn($k) $seq_col_x($column)
     seq_via2 $x_resn($k) $seq_track_y(0)
 }
-set gen_height 12.41
+set gen_height 11.99
 seq_supply $gen_rows $gen_height
 array set gen_y [array get seq_track_y]
 array set gen_lane [array get seq_lane_x]

@@ -59,8 +59,8 @@ xclk clkcb clkc vdd vss sar_seq_inv wn=1 wp=2
 xtrkinv track trackb vdd vss sar_seq_inv wn=0.42 wp=1.68
 * clear copies track to the clear gates of the sixteen bit rails and eight token
 * stages, about 70 fF of gates and 70 fF of lanes. Two fingers of 1 / 2 um give a
-* fan-out near 13. clear falls 0.28 ns after track at ss, -40 C, and 0.21 ns at ff,
-* against 1.24 and 0.70 ns to the first clkc.
+* fan-out near 13. clear falls 0.29 ns after track at ss, -40 C, and 0.21 ns at ff,
+* against 1.22 and 0.69 ns to the first clkc (sequencer bench).
 xclear1 trackb clear vdd vss sar_seq_inv wn=1 wp=2
 xclear2 trackb clear vdd vss sar_seq_inv wn=1 wp=2
 .ends
