@@ -22,7 +22,7 @@ set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
 # Track drives the clock buffers of both samplers (2.9 fF each), the sequencer's track
-# inverter with its drawn lane (10.9 fF in the extracted cell) and 15 fF of wire, from
+# inverter with its drawn lane (10.6 fF in the extracted cell) and 15 fF of wire, from
 # the charge that each takes on a rising edge at tt.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n dp[*] dn[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
@@ -34,12 +34,12 @@ set_load 0.010 [get_ports {code[*] eoc timeout}]
 # specification) and are read at the edge three cycles after the one that ends track.
 # They clear when track rises again at that same edge, so the hold check counts from
 # the rising edge of track plus the sequencer's clear delay. The first dp/dn fell
-# 0.465 ns after track rose at the sequencer's port (vdd/2 to vdd/2), whole converter
-# with the extracted sequencer at ff, 1.89 V, -40 C (0.497 ns at 105 C); the early
-# derate of 5 % makes that 0.44 ns.
+# 0.474 ns after track rose at the sequencer's port (vdd/2 to vdd/2), whole converter
+# with the extracted sequencer at ff, 1.89 V, -40 C (0.505 ns at 105 C); the early
+# derate of 5 % makes that 0.45 ns.
 set result [get_ports {dp[*] dn[*]}]
 set_input_delay -clock track -clock_fall -max 45.0 $result
-set_input_delay -clock track -min 0.44 -add_delay $result
+set_input_delay -clock track -min 0.45 -add_delay $result
 set_multicycle_path -setup 3 -from $result
 set_multicycle_path -hold -end 2 -from $result
 
