@@ -3,9 +3,11 @@
 * file supplies vdd, clk, rst_n and the input sources vinp_src and vinn_src about incm.
 
 * KLU runs this size of circuit about 1.7 times faster than the default solver.
-* With any XSPICE device in a deck ngspice sets trtol to xtrtol and takes about 2.5
-* times the timepoints. xtrtol stays at its default of 1 in every deck: at 4 single
-* near-Nyquist samples came out up to 1.5 LSB wrong at ff.
+* With any XSPICE device in a deck ngspice sets trtol to xtrtol, 1 by default, and takes
+* about 2.5 times the timepoints. Every deck keeps ngspice's default xtrtol, since looser
+* settings decided codes wrongly at ff: at 4 a near-Nyquist sine through the extracted
+* converter lost 5 dB of SNDR there, with samples up to 1.5 LSB off, and at 6 the first
+* conversion after reset decided a bit wrongly.
 .options klu
 
 xref vrefp vrefn vcm 0 bench_references_ramped ramp={ramp_ns*1n}
