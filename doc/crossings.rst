@@ -197,7 +197,10 @@ kicked the sampler's track input 73 mV above vdd, because in the sampling bench 
 drove only the two samplers, about 6 fF. The converter's track net also carries the
 sequencer's clear gates and wire, and the sampling bench loads its track net with them.
 With the 160 fF of the redrawn sequencer the locked slow corner itself reads 1.979 V
-(row ``sampler_stress``, pending), so the sampler's stress under that load is open.
+(row ``sampler_stress``). The sequencer now clears its rails from its own buffer of
+track, the port carries 32 fF, and the sampling bench reads 1.922, 1.928 and 1.931 V at
+tt, ss and ff and 1.942 V at ff, -40 C (``signoff sim signoff/sar_adc.toml sampling``);
+the crossings were not rerun with it.
 
 The comparator bench decides one of its four small inputs wrongly in every case. Its
 +-0.1 mV inputs are smaller than the extracted layout's systematic offset, 0.16 to
@@ -205,4 +208,5 @@ The comparator bench decides one of its four small inputs wrongly in every case.
 at most 1 mV), so one sign lands on the wrong side. The bench's own ramp, in 1 mV steps,
 puts the trip point at 0 +- 0.5 mV in every case, so the +-1 mV decisions are on the
 right side. The offset is small beside the mismatch offset (sigma 8.0 mV); no row holds
-``comparator.wrong_decisions``.
+``comparator.wrong_decisions``. The bench has since replaced its ramp by a bisection of
+single decisions, and the crossings were not rerun with it.

@@ -53,8 +53,9 @@ First review
      - serious
      - Levels sit at the middles of codes 8k + (k mod 8), and any timed-out conversion
        turns the run's figure into nan.
-     - Planted fault ``done_three_cycles_early`` must fail ``function_typical``;
-       ``test_timeout_fails_with_its_count``.
+     - ``test_timeout_fails_with_its_count``; every whole-converter row prints nan with
+       the count of timed-out conversions. The planted fault ``done_three_cycles_early``
+       is caught by ``sequencer_order``, its shortest bench, at tt, ss and ff.
    * - R6
      - A sampler that never starts passes the start-up row, since stale charge gives
        repeatable codes.
@@ -63,8 +64,10 @@ First review
        be 184 +- 2 codes apart times the gain that conversions 9 and 10 (codes 22 and
        233) measure, that gain must lie within 0.8 to 1.2, and eoc is held low for the
        first conversion after reset.
-     - Row ``startup`` at every corner; planted fault ``bootstrap_charge_off`` must fail
-       it; ``test_dead_sampler_fails_the_run``, ``test_spread_follows_the_measured_gain``.
+     - Row ``startup`` at every corner; ``test_dead_sampler_fails_the_run``,
+       ``test_spread_follows_the_measured_gain``. The planted fault
+       ``bootstrap_charge_off`` is caught by ``sampling_error_slow``, its shortest bench
+       (about 1 V of error at ss, -40 C and 105 C).
    * - R7
      - The sampler is slowest at 105 C, not at -40 C.
      - moderate
@@ -232,7 +235,7 @@ The figures are those of the runs named, with the comparator and sequencer extra
        measure, within 0.8 to 1.2, with its +-2 code window.
      - Row ``full_scale`` (``model.full_scale_v`` at least 2 V at tt, ss and ff);
        ``startup`` at every corner (expected spread 180.5 and 182.3 codes at tt and ff,
-       180 and 182 measured); planted fault ``bootstrap_charge_off``;
+       180 and 182 measured);
        ``test_short_full_scale_clips_the_end_levels`` (an ideal quantizer at 1.973 Vpp
        scores 2 LSB) and ``test_spread_follows_the_measured_gain``.
    * - R14
@@ -242,9 +245,9 @@ The figures are those of the runs named, with the comparator and sequencer extra
        supply power. The sequencer was redesigned from the largest groups down and the
        comparator's pair and latch made lighter (doc/notes.rst, Energy).
      - ``make energy`` (count against supply within 15 %: 1.05 and 1.11 before, see
-       doc/notes.rst for after) and ``power_blocks`` at tt. Rows ``power_macro`` (at
-       most 200 uW) and ``control_power`` (at most 40 uW) are unmet and stand in the
-       pending list with their three attempts.
+       doc/notes.rst for after) and ``power_blocks`` at tt. Row ``control_power`` (at
+       most 40 uW) is met at 34.8 uW once track carries 32 fF; row ``power_macro`` (at
+       most 200 uW) reads 205.7 uW and stands in the pending list with its attempts.
    * - R15
      - The conversion at ss, -40 C already took 40.3 ns, and ready's load is on the loop
        at both edges.
@@ -275,3 +278,47 @@ The figures are those of the runs named, with the comparator and sequencer extra
      - Row ``control_power`` on control_flow's OpenSTA power at tt, printed by group
        (clock network, registers, ports, logic); every slack positive with the 5 %
        derate.
+
+Tolerance and track review
+--------------------------
+
+The review of the redrawn core and of the plan's sections on track distribution and CPU
+found the cases below. R19, R20 and R24 concern the drawn array, the assembled macro
+and the input common-mode range, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - Codes measured at xtrtol 4 are wrong at ff: a near-Nyquist sine through the
+       extracted converter read SNDR 44.1 dB at xtrtol 4 against 49.2 dB at the default.
+     - serious
+     - Every deck that measures codes, power or start-up keeps ngspice's default xtrtol;
+       no deck sets it.
+     - dc_levels at tt, ss and ff at the default (0.647 LSB at ff against 0.93 at
+       xtrtol 4); ``make fft CORNER=tt`` and ``make fft CORNER=ff`` on the final core
+       (README, Results).
+   * - R21
+     - With the clears off track, the control's hold check on dp/dn from track's rising
+       edge read -0.07 ns at the fast corner.
+     - moderate
+     - The minimum input delay of dp/dn is the extracted sequencer's clear delay at ff,
+       0.474 ns from track at the port to the first dp/dn falling, less the 5 % early
+       derate: 0.45 ns.
+     - Row ``control_hold_fast`` with track at 32 fF: 0.204 ns worst (phase register),
+       0.384 ns on dp/dn (``signoff sim signoff/sar_adc.toml control_flow``).
+   * - R22
+     - A buffer of track inside the sequencer moves 136 fF off the port but saves no
+       power, so it has to be counted in the sequencer.
+     - moderate
+     - The sequencer clears its rails and token stages from its own buffer, which the
+       block meter of ``power_blocks`` includes; the port carries 32 fF. Driver logic a
+       half-array comes with the drawn array.
+     - ``power_blocks`` at tt (sequencer 106.2 uW, of which the buffer and its clear
+       lanes take 8.1 uW in ``make energy``) and row ``power_macro`` (205.7 uW, pending).

@@ -113,6 +113,15 @@ Whole converter
   harness now leaves xtrtol alone, the decks that measure codes and power set 4, and the
   conversion bench keeps the default. Power at tt came out 297.0 uW at 4, against
   295.9 uW at 1 before.
+- With the core redrawn for energy, xtrtol 4 decided codes wrongly at ff. A coherent
+  near-Nyquist sine through the extracted converter (eight runs of 16 conversions) gave
+  SNDR 44.1 dB at ff with xtrtol 4 against 49.2 dB at the default, with 27 of 128
+  samples one code apart and single samples up to 1.5 LSB off, and 47.5 against
+  48.4 dB at tt. The six conversions of the earlier sweep held no code near a threshold
+  at ff. Every deck now keeps the default, and dc_levels at ff reads 0.647 LSB there
+  against 0.93 LSB at xtrtol 4 (``signoff sim signoff/sar_adc.toml dc_levels --corner
+  ff``). A 32-conversion run at tt took 263 CPU-seconds at the default on a machine
+  running two other simulations.
 - Any XSPICE instance in a deck makes ngspice take about 2.5 times as many timepoints
   through each conversion. In a 120 ns slice of the tt dc_levels deck, 617 timepoints
   were accepted with the control replaced by a pulse source and 1520 with only an
@@ -256,6 +265,15 @@ Control
   metered with that load, the control's track edge comes later, which gives dn[7:1]
   their hold margin without the delay cells (0.204 ns at the fast corner), but track's
   own switching takes 8.3 uW and the control draws 41.7 uW.
+- With the sequencer's own buffer of track the port carries 32 fF, and the hold check
+  of dp/dn from track's rising edge at the fast corner read -0.066 ns with no delay in
+  the sequencer. The rails now clear one buffer after the port: the first dp/dn fell
+  0.474 ns after track rose in a whole-converter run at ff, 1.89 V, -40 C (0.505 ns at
+  105 C), with the sequencer extracted. The control's minimum input delay on dp/dn is
+  that delay less the 5 % early derate, 0.45 ns, which gives 0.384 ns of hold on dp/dn
+  at the fast corner. The control then draws 34.8 uW at tt (clock network 8.3,
+  registers 18.1, port buffers 4.7, logic 3.8 uW), ``signoff sim signoff/sar_adc.toml
+  control_flow``.
 
 Energy
 ------
@@ -342,11 +360,10 @@ which switches at 0.67 to 0.72 V over tt, ss and ff at both temperature ends.
   generator, and the metal4 ready pin was under the minimum area at 0.204 um2.
 - Clearing the rails from a copy of track made in the generator took their gates and
   lanes off track, but dc_levels at ff read 2.29 LSB, 1.75 LSB with a 1 um pull-down in
-  the copy's inverter, against 0.93 LSB with the rails on track. The stronger pull-down
-  helping points at the copy's fall, which releases the rails' series pull-ups, but no
-  waveform was taken to show it. The rails stay on track, whose port carries about
-  160 fF with the samplers and wire, and the control is timed and metered with that
-  load.
+  the copy's inverter, against 0.93 LSB with the rails on track. All three figures were
+  taken at xtrtol 4, which decided codes wrongly at ff (Whole converter above). The
+  copy of track that the sequencer now has reads 0.647 LSB at ff at the default, the
+  same as with the rails on track (Track distribution below).
 - dc_levels at ff reads 0.93 LSB with the redesigned core, where the old core read
   0 LSB at the same span. The loop without its DAC delay line is fastest at ff, which
   may leave the top plates least settled there, but this was not measured. The row is
@@ -376,17 +393,88 @@ which switches at 0.67 to 0.72 V over tt, ss and ff at both temperature ends.
   estimate of about 11 mV.
 - The sampling, model lag and droop benches loaded track with the earlier sequencer's
   clear gates and 15 fF of wire, about 40 fF. With the rails of the redrawn sequencer on
-  track it carries about 160 fF, and with that load the sampling bench reads 1.979 V of
+  track it carried about 160 fF, and with that load the sampling bench read 1.979 V of
   device stress at ss against 1.95 V (1.917 at tt and 1.930 at ff), since the slower
-  edge reaches the samplers' own track buffers. The benches now carry the real load and
-  the row is pending. A local copy of track for the rails would take the load off again,
-  once its failure at ff is understood.
-- The comparator bench's ramp spans +-24 mV, and an offset beyond it read as the ramp's
-  end. It now prints nan there.
+  edge reaches the samplers' own track buffers. The sequencer's own buffer of track
+  mends it (Track distribution below).
+- The comparator bench's ramp spanned +-24 mV, and an offset beyond it read as the
+  ramp's end. It printed nan there, and the bisection that replaced the ramp prints nan
+  for a trip point outside +-64 mV.
 - With full scale above 2 Vpp the end levels of dc_levels read codes 1 and 254, and
   the endpoint fit leaves up to about 0.97 LSB of quantization error on an ideal
   quantizer, depending on its offset. The dc_levels row therefore has less margin than
   its 0 LSB before the span change suggests.
+
+Track distribution
+------------------
+
+The sequencer clears its sixteen bit rails and eight token stages from ``clear``, its
+own copy of track: the port drives one inverter (0.42 / 1.68 um), whose output trackb
+drives two 1 / 2 um inverters onto about 140 fF of clear gates and lanes. The port takes
+10.6 fF at tt from the extracted cell (the charge of a 200 ps edge), the samplers
+2.9 fF each and the wire 15 fF, 31.4 fF in all. clear falls 0.29 ns after track at ss,
+-40 C and 0.21 ns at ff, well ahead of the first clkc (1.22 and 0.69 ns). The figures
+below are from ``signoff sim signoff/sar_adc.toml`` with the core extracted, at the
+default xtrtol.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rails on the track port
+     - Sequencer's own buffer
+   * - dc_levels at tt / ff (LSB)
+     - 0.576 / 0.647
+     - 0.576 / 0.647
+   * - conversion at ss, -40 C (ns)
+     - 37.51
+     - 37.30
+   * - sampler stress at tt / ss / ff (V)
+     - 1.917 / 1.979 / 1.930
+     - 1.922 / 1.928 / 1.931
+   * - power at tt (uW)
+     - 205.3
+     - 205.7
+   * - control at tt (uW)
+     - 41.7
+     - 34.8
+
+- The first drawing took clear out on a lane of its own in the clkc generator, which
+  needed a tenth generator track and 0.42 um more height. Every loop net there gained
+  0.1 to 0.4 fF, the bit cycle at ss rose from 4.787 to 4.822 ns in the sequencer
+  bench, and the conversion at ss, -40 C from 37.51 to 37.71 ns. An ideal copy of track
+  on clear gave the same 4.821 ns, so the driver was not the cause. clear now runs on
+  its driver's gate stub without the extra track, and the bit cycle is 4.781 ns.
+- Moving 136 fF from the port to the sequencer's buffer saves no power, as expected:
+  the macro reads 205.7 uW at tt against 205.3, and the buffer with its clear lanes
+  takes 8.1 uW in the energy count (``make energy``), now inside the sequencer's
+  106.2 uW (``power_blocks``).
+
+Sign-off CPU
+------------
+
+- The comparator's offset now comes from a bisection of single decisions from reset on
+  the sequencer's load: the ends of +-64 mV first, then twelve halvings to a bracket of
+  0.03 mV, each decision a 7 ns run. It takes 12 to 13 CPU-seconds a mismatch sample
+  against 25 for the 48-cycle ramp. The ramp read in 1 mV steps and could not show a
+  0.1 mV agreement, so three mismatch samples at tt were compared with a scratch ramp
+  of 0.02 mV steps: 3.16 / 11.54 / -5.62 mV against 3.078 / 11.484 / -5.641 mV from the
+  bisection. The same bisection at reltol 1e-5 and 5 ps steps gave the same offsets.
+- A rerun of a run.sp that signoff wrote, with plain ``ngspice -b`` and without
+  signoff's start-up file, drew a different mismatch (sample 2 read -14.39 mV against
+  11.48 mV), because that file sets ngbehavior=hsa. Scratch reruns set
+  ``SPICE_USERINIT_DIR`` to the run's ``spice`` folder and ``PDK=sky130A``.
+- Shortening every dac_weights step to the 64-unit bit's settling moved the DNL,
+  because the plateaus of bits 7 and 6 creep by 0.012 and 0.005 LSB/ns while held at tt
+  and ff, and the returns to vcm after bits 3 and 7 take 3.7 and 3.5 ns at ss, -40 C.
+  Each bit now has its own hold and return time (bits 7 to 5 held 3.9 ns, bits 4 to 1
+  3.0 ns, each return its need at ss plus 0.25 ns), 48.8 ns of transient against 59,
+  and max_dnl_lsb moves by less than 0.001 LSB at tt, ss, ff and on three samples.
+- A dead bootstrap leaves the sampling bench without a gate turn-off edge at ff, which
+  is an error and no catch, so the planted fault bootstrap_charge_off is aimed at
+  sampling_error_slow (ss at -40 C and 105 C: 1013.9 and 1049.9 mV against 2.2).
+  done_three_cycles_early is aimed at sequencer_order (6, 10 and 6 bad stores at tt, ss
+  and ff, codes 176 and 72 for 180 and 78).
 
 Records
 -------
