@@ -205,9 +205,10 @@ extracted from their layouts unless marked otherwise.
      - moderate
      - Measured again with the extracted core: 15.8 to 24.9 CPU-minutes at tt, as the
        machine is more or less loaded, because the control's ``d_cosim`` makes ngspice
-       take about 2.5 times as many timepoints. The decks that measure codes and power
-       now set xtrtol to 4 (doc/notes.rst, whole converter), and the run takes
-       5.8 CPU-minutes; the row stands in the pending list with that figure.
+       take about 2.5 times as many timepoints. xtrtol 4 took a third off and then
+       proved to decide codes wrongly at ff (R18), so every deck keeps the default, and
+       the run takes 5.9 CPU-minutes pinned to one core; the row stands in the pending
+       list with that figure.
      - ``make run`` on a clean clone and ``signoff sim signoff/sar_adc.toml dc_levels
        --corner tt``; row ``cpu_32_conversions`` of signoff/pending.
 
@@ -266,9 +267,9 @@ The figures are those of the runs named, with the comparator and sequencer extra
        418 devices), KLU in the block decks where it gave the same figures in less time,
        model_agreement without the lag and noise decks that a held, noiseless level
        cannot show, and the sizing tables without a .lib call. No tolerance changed.
-     - The per-check times in report.json and ``time bash .ci/run`` on a clean clone
-       (README, Running it): 209.7 CPU-minutes for commit 19bb09a, so the target is
-       not met and stands in the pending list (ci_cpu) with its attempts.
+     - The per-check times in report.json and ``time taskset -c 0,1 bash .ci/run`` on
+       a clean clone (README, Running it): 86.6 CPU-minutes and 48.3 minutes for commit
+       62b5ce0 at the default xtrtol (R18, R23).
    * - R17
      - The control's 30 uW target was below its registers' floor.
      - moderate
@@ -302,8 +303,8 @@ and the input common-mode range, which are not built yet.
      - Every deck that measures codes, power or start-up keeps ngspice's default xtrtol;
        no deck sets it.
      - dc_levels at tt, ss and ff at the default (0.647 LSB at ff against 0.93 at
-       xtrtol 4); ``make fft CORNER=tt`` and ``make fft CORNER=ff`` on the final core
-       (README, Results).
+       xtrtol 4); ``make fft CORNER=tt`` and ``make fft CORNER=ff`` on commit 62b5ce0:
+       SNDR 49.0 and 48.7 dB, SFDR 59.9 and 60.7 dB (README, Results).
    * - R21
      - With the clears off track, the control's hold check on dp/dn from track's rising
        edge read -0.07 ns at the fast corner.
@@ -322,3 +323,16 @@ and the input common-mode range, which are not built yet.
        half-array comes with the drawn array.
      - ``power_blocks`` at tt (sequencer 106.2 uW, of which the buffer and its clear
        lanes take 8.1 uW in ``make energy``) and row ``power_macro`` (205.7 uW, pending).
+   * - R23
+     - The CPU budget named no machine: one commit's ``.ci/run`` took 100.8
+       CPU-minutes on one idle 8-core machine and 209.7 on another.
+     - moderate
+     - CPU is measured with nothing else running and pinned to two cores, and held
+       within 120 CPU-minutes and 100 minutes of wall time there. The codes' return to
+       the default xtrtol is paid for by work no longer done twice: model_agreement
+       comes from the dc_levels run, the comparator's offset from a bisection of single
+       decisions, dac_weights steps from their own settling, and each planted fault
+       from its shortest bench.
+     - ``time taskset -c 0,1 bash .ci/run`` on a clean clone of commit 62b5ce0: 48.3
+       minutes and 86.6 CPU-minutes, with the per-check times of report.json in the
+       README (Running it).

@@ -40,10 +40,10 @@ window is forced (the first one to 1, the rest to 0) and timeout is raised.
 ## Results
 
 The figures below come from the sign-off runs that `.ci/run` made on a clean clone of
-commit 19bb09a (`signoff run signoff/sar_core.toml` and `signoff run
-signoff/sar_adc.toml`, 8 cores). sar_core ends in `SIGNOFF PASS`. sar_adc ends in
-`SIGNOFF OPEN`, because the project's rows sampler_stress, power_macro and control_power
-are missed and stand in signoff/pending with their attempts; every row of the
+commit 62b5ce0, pinned to two cores (`signoff run signoff/sar_core.toml` and `signoff
+run signoff/sar_adc.toml`). Every deck keeps ngspice's default tolerances. sar_core ends
+in `SIGNOFF PASS`. sar_adc ends in `SIGNOFF OPEN`, because the project's row power_macro
+is missed and stands in signoff/pending with its attempts; every row of the
 specification is met.
 In every bench the comparator and the sequencer are simulated as Magic extracts them
 from layout/core.tcl (capacitance only), and the sampler and the CDAC from their
@@ -55,63 +55,68 @@ doc/datasheet.md has every row with its minimum, typical and maximum.
 | Row | Limit | Figure (corner) | Source |
 |---|---|---|---|
 | function_typical, DC levels at tt | <= 1 LSB | 0.58 LSB | extracted |
-| dc_levels, 32 DC levels after an endpoint fit | <= 1 LSB | 0.58 (tt), 0.79 (ss), 0.93 (ff) LSB | extracted |
+| dc_levels, 32 DC levels after an endpoint fit | <= 1 LSB | 0.58 (tt), 0.79 (ss), 0.65 (ff) LSB | extracted |
 | startup, bad conversions after a supply ramp | 0 | 0 at tt, ss, ff | extracted |
-| conversion_time, track falling to done | <= 45 ns | 37.5 ns (ss, -40 C), 34.7 ns (ss, 105 C) | extracted |
-| dnl, from measured bit weights | <= 0.5 LSB | 0.020 (tt), 0.022 (ss), 0.020 (ff) LSB | extracted (comparator load) |
-| dnl_mismatch, 20 samples | <= 0.5 LSB | 0.070 LSB worst | extracted (comparator load) |
-| sampling_error, 15 ns track, full-scale steps | <= 2.2 mV | 0.56 (tt), 0.42 (ss), 0.60 (ff) mV | extracted (comparator load) |
+| conversion_time, track falling to done | <= 45 ns | 37.3 ns (ss, -40 C), 34.5 ns (ss, 105 C) | extracted |
+| dnl, from measured bit weights | <= 0.5 LSB | 0.019 (tt), 0.022 (ss), 0.019 (ff) LSB | extracted (comparator load) |
+| dnl_mismatch, 20 samples | <= 0.5 LSB | 0.069 LSB worst | extracted (comparator load) |
+| sampling_error, 15 ns track, full-scale steps | <= 2.2 mV | 0.51 (tt), 0.45 (ss), 0.63 (ff) mV | extracted (comparator load) |
 | noise, input-referred at 105 C | <= 1.5 mV rms | 0.69 (tt), 0.67 (ss), 0.70 (ff) mV, estimate from .noise | extracted |
-| sndr, near-Nyquist -1 dBFS sine | >= 43.5 dB | 48.49 (tt), 48.57 (ss), 48.39 (ff) dB | model |
-| power at tt, 16 MS/s, -1 dBFS sine | <= 300 uW | 205.3 uW | extracted |
-| model_agreement, 32 DC levels | <= 1 LSB | 1 (tt), 0 (ss), 1 (ff) LSB | model and extracted |
-| comparator_offset, sigma of 20 samples (stretch) | reported | 8.0 mV | extracted |
-| rate_25msps, DC levels at 25 MS/s (stretch) | <= 1 LSB | 1.008 LSB (tt), missed | extracted |
-| sfdr (stretch) | >= 60 dB | 67.3 (tt), 64.6 (ss), 66.3 (ff) dB | model |
+| sndr, near-Nyquist -1 dBFS sine | >= 43.5 dB | 48.48 (tt), 48.54 (ss), 48.43 (ff) dB | model |
+| power at tt, 16 MS/s, -1 dBFS sine | <= 300 uW | 205.7 uW | extracted |
+| model_agreement, the 32 DC levels of the dc_levels run | <= 1 LSB | 1 (tt), 0 (ss), 1 (ff) LSB | model and extracted |
+| comparator_offset, sigma of 20 samples (stretch) | reported | 7.97 mV | extracted |
+| rate_25msps, DC levels at 25 MS/s (stretch) | <= 1 LSB | 0.58 LSB (tt) | extracted |
+| sfdr (stretch) | >= 60 dB | 66.6 (tt), 63.5 (ss), 67.4 (ff) dB | model |
 | control_bench | 0 failures | 0 | RTL around the model |
 | control_reset | 0 unknown outputs | 0 | RTL |
 | control_routing | 0 violations | 0 | routed |
-| control_setup_slow, control_hold_slow | >= 0 ns | 0.228, 0.640 ns | routed |
-| control_setup_fast, control_hold_fast | >= 0 ns | 1.272, 0.204 ns | routed |
+| control_setup_slow, control_hold_slow | >= 0 ns | 0.629, 0.449 ns | routed |
+| control_setup_fast, control_hold_fast | >= 0 ns | 1.427, 0.204 ns | routed |
 | sequencer_order (project row) | 0 | 0 at tt, ss, ff | extracted |
 | clkc_after_switch_off (project row) | 0 | 0 at ss, -40 C and 105 C | extracted |
 | reset_clears_rails (project row) | 0 | 0 at tt, ss, ff | extracted |
-| sampling_error_slow (project row) | <= 2.2 mV | 0.42 (ss, -40 C), 0.50 (ss, 105 C) mV | extracted (comparator load) |
-| sampler_stress (project row) | <= 1.95 V | 1.917 (tt), 1.979 (ss), 1.930 (ff) V, missed at ss | extracted (comparator load) |
+| sampling_error_slow (project row) | <= 2.2 mV | 0.45 (ss, -40 C), 0.45 (ss, 105 C) mV | extracted (comparator load) |
+| sampler_stress (project row) | <= 1.95 V | 1.921 (tt), 1.928 (ss), 1.931 (ff) V | extracted (comparator load) |
 | full_scale (project row) | >= 2 V | 2.030 (tt), 2.043 (ss), 2.013 (ff) V | model's weights deck, extracted |
 | control_gate_level (project row) | 0 failures | 0 | routed, unit cell delays |
-| control_power (project row) | <= 40 uW | 41.7 uW, missed | routed |
-| power_macro (project row) | <= 200 uW | 205.3 uW (tt), missed | extracted |
+| control_power (project row) | <= 40 uW | 34.8 uW | routed |
+| power_macro (project row) | <= 200 uW | 205.7 uW (tt), missed | extracted |
 | comparator_systematic_offset (sar_core) | <= 1 mV | 0.22 (tt), 0.16 (ss), 0.26 (ff) mV, nominal matching | extracted |
 | sequencer_order (sar_core) | 0 | 0 at tt, ss, ff | extracted |
 
-The planted faults are caught in the same runs: done_three_cycles_early by
-function_typical, bootstrap_charge_off by startup, sampler_switch_minimum_width (the
-sampling switch drawn at 0.42 um) by sndr, and forced_bit_zero (the first unresolved bit
-forced to 0) by control_bench; in sar_core the layout fault latch_node_detour by
+The planted faults are caught in the same runs, each by the shortest bench whose row it
+fails: done_three_cycles_early by sequencer_order, bootstrap_charge_off by
+sampling_error_slow, sampler_switch_minimum_width (the sampling switch drawn at
+0.42 um) by sndr, and forced_bit_zero (the first unresolved bit forced to 0) by
+control_bench; in sar_core the layout fault latch_node_detour by
 comparator_systematic_offset.
 
 With full scale above 2 Vpp the levels at the middles of codes 0 and 255 read 1 and 254
 or 2 and 253, and the endpoint fit leaves the quantization of the other levels, so
-dc_levels and the 25 MS/s row read 0.58 to 1.01 LSB on codes within a code of ideal.
+dc_levels and the 25 MS/s row read 0.58 to 0.79 LSB on codes within a code of ideal.
 The start-up bench's two levels come out 180 to 182 codes apart, which its check
 expects from the gain that the same run measures.
 
 Bench power_blocks at tt (`signoff sim signoff/sar_adc.toml power_blocks --corner tt`,
-commit 3bbc25b, the same core) splits the 205.5 uW as samplers 9.5, CDAC drivers 27.4, references and
-vcm 8.8, comparator 52.1, sequencer 99.3 and the bench's track buffer 8.4 uW. Before
-the redesign for energy the comparator drew 70.3 and the sequencer 176.8 uW, and the
-macro 296.9 uW. `make energy` prints each block's count of C V squared by group beside
-its supply power (doc/notes.rst, Energy, has the table before and after); it reads
-1.08 times the supply power for both blocks. The control draws 41.7 uW more, of which
-8.3 uW drive track, so the converter with its control takes about 239 uW.
+extracted core, default xtrtol, with the netlists and layout of this commit) splits the 205.7 uW as samplers 9.6, CDAC drivers 27.1, references and vcm
+8.7, comparator 51.6 and sequencer 106.2 uW, and about 2.4 uW in the bench's track
+buffer. The sequencer's figure holds its own buffer of track and the clear lanes, which
+the track port carried before (8.1 uW in the energy count). Before the redesign for
+energy the comparator drew 70.3 and the sequencer 176.8 uW, and the macro 296.9 uW.
+`make energy` prints each block's count of C V squared by group beside its supply power
+(doc/notes.rst, Energy, has the table before and after); it reads 1.08 and 1.07 times
+the supply power of the comparator and the sequencer. The control draws 34.8 uW more,
+so the converter with its control takes about 240 uW.
 
-`make fft` (eight runs of 16 conversions at tt, extracted core, default xtrtol,
-41 CPU-minutes, 21 minutes at two runs at a time) gave SNDR 48.4 dB, SFDR 57.9 dB and
-ENOB 7.75 bits on its 128-point record; it gates nothing. It ran once, before commit
-6c89957, on the analog netlists and drawn core of commit 1c7dcd9 and the control of
-commit e7e4363 (the same track window; the later control changes its register
-structure, not its cycle behaviour).
+`make fft` (`make fft CORNER=tt` and `make fft CORNER=ff`, eight runs of 16 conversions
+each, extracted core, default xtrtol, about 4.5 CPU-minutes a run, commit 62b5ce0) gave
+the records below; they gate nothing.
+
+| Corner | SNDR | SFDR | ENOB | Model at the same corner (SNDR, SFDR) |
+|---|---|---|---|---|
+| tt | 49.0 dB | 59.9 dB | 7.85 | 48.5 dB, 66.6 dB |
+| ff | 48.7 dB | 60.7 dB | 7.80 | 48.4 dB, 67.4 dB |
 
 ## Layout of the core
 
@@ -244,28 +249,30 @@ tables` (gm/ID, switch resistance and gate-delay tables from ngspice sweeps, and
 error budget), `make stimulus` (regenerates the bench stimulus files), `make test`
 (pytest alone).
 
-The clean-clone `.ci/run` of commit 19bb09a, alone on the 8-core machine, took
-32.7 minutes and 209.7 CPU-minutes (user 207.7, system 2.0, from `time bash .ci/run`);
-that of commit 3bbc25b, whose benches loaded track more lightly, 31.0 minutes and
-195.7 CPU-minutes. The checks of the first took, from each report.json (wall seconds):
+The clean-clone `.ci/run` of commit 62b5ce0, pinned to two cores with nothing else
+running (`time taskset -c 0,1 bash .ci/run`, empty HOME), took 48.3 minutes and
+86.6 CPU-minutes (user 85.5, system 1.0). The checks took, from each report.json (wall
+seconds):
 
 | Configuration | lock | drc | lvs | pex | spec | faults |
 |---|---|---|---|---|---|---|
-| sar_core | 0.1 | 11.4 | 3.4 | 3.4 | 41.1 | 31.3 |
-| sar_adc | 0.1 | | | | 1513.6 | 362.1 |
+| sar_core | 0.1 | 11.6 | 4.0 | 4.0 | 54.7 | 23.4 |
+| sar_adc | 0.0 | | | | 2465.2 | 346.0 |
 
-The rest, about 3 minutes, is the layout, the sizing tables and pytest. Earlier clean
-runs took 167 to 207 CPU-minutes, so the whole of CI is still well above the
-120 CPU-minutes that a two-core machine allows (pending row ci_cpu). `make check` gives
-signoff two workers a core, so that the long whole-converter runs start early. A
-32-conversion whole-converter run (dc_levels at tt, extracted core) took 485 CPU-seconds
-with the redesigned sequencer against 689 before, on a machine running five other
-simulations (`signoff sim signoff/sar_adc.toml dc_levels --corner tt`), against a
-4 CPU-minute target (pending row cpu_32_conversions). The control's d_cosim makes
-ngspice take about 2.5 times as many timepoints, which the decks that measure codes and
-power partly win back with xtrtol 4 (doc/notes.rst). The model's parameter bench takes
-2.5 to 3 CPU-minutes a corner for the model row and about 1.5 for model_agreement, and a
-block deck 10 seconds to 2 minutes of one core.
+The rest, about 3 minutes, is the layout, the sizing tables and pytest. `make check`
+gives signoff two workers a core, so that the long whole-converter runs start early.
+The last of them, the 25 MS/s run, ends the spec check alone. Since the codes went back
+to the default xtrtol, the CPU is held by work that is no longer done twice: dc_levels
+runs the model beside its one transistor run, the comparator's offset is bisected from
+single decisions (12 to 13 CPU-seconds a mismatch sample against 25 for the ramp),
+dac_weights holds each bit only as long as its plateau needs, and each planted fault
+aims at the shortest bench that catches it. A 32-conversion whole-converter run
+(`make run`, pinned to one core with nothing else running) took 354 CPU-seconds for
+the transistors and 37 for the model's block decks, against a 4 CPU-minute target
+(pending row cpu_32_conversions). The control's d_cosim makes ngspice take about
+2.5 times as many timepoints, and a looser xtrtol decides codes wrongly (doc/notes.rst,
+Whole converter). The model's parameter bench takes 2.5 to 3 CPU-minutes a corner for
+the model row, and a block deck 10 seconds to 2 minutes of one core.
 
 ## Layout of the repository
 

@@ -67,46 +67,47 @@ the slow corner's other temperature name it.
 ## Performance
 
 Every row of the specification and of the project, from the sign-off run that `.ci/run`
-made on a clean clone of commit 19bb09a (`signoff run signoff/sar_adc.toml`; the table
-is typed by python/jarasyncsar/datasheet.py from that run's spec/values.csv). Min and
-max are over the corners or samples in the Conditions column, and Typ is the tt value.
-The control's rows come from one run each, with no corner. The run ends in `SIGNOFF
-OPEN`: the project's rows sampler_stress, control_power and power_macro are missed and
-stand in the pending list, and the stretch row rate_25msps is missed by 0.008 LSB.
-Every row of the specification itself is met.
+made on a clean clone of commit 62b5ce0, pinned to two cores (`signoff run
+signoff/sar_adc.toml`; the table is typed by python/jarasyncsar/datasheet.py from that
+run's spec/values.csv). Every whole-converter run keeps ngspice's default tolerances.
+Min and max are over the corners or samples in the Conditions column, and Typ is the tt
+value. The control's rows come from one run each, with no corner. The run ends in
+`SIGNOFF OPEN`: the project's row power_macro (at most 200 uW) reads 205.7 uW and stands
+in the pending list. Every row of the specification itself is met, and so is the
+stretch row rate_25msps.
 
 | Row | Figure | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | dc_levels.max_error_lsb | tt |  | 0.5765 |  | <= 1 | LSB | extracted |
-| dc_levels | dc_levels.max_error_lsb | tt, ss, ff | 0.5765 | 0.5765 | 0.9294 | <= 1 | LSB | extracted |
+| dc_levels | dc_levels.max_error_lsb | tt, ss, ff | 0.5765 | 0.5765 | 0.7882 | <= 1 | LSB | extracted |
 | startup | startup.bad_conversions | tt, ss, ff | 0 | 0 | 0 | <= 0 | conversions | extracted |
-| conversion_time | conversion.time_ns | ss at -40 C, ss at 105 C | 34.66 |  | 37.51 | <= 45 | ns | extracted |
-| dnl | dac_weights.max_dnl_lsb | tt, ss, ff | 0.01981 | 0.02001 | 0.02167 | <= 0.5 | LSB | extracted (comparator load) |
-| dnl_mismatch | dac_weights.max_dnl_lsb | tt, 20 mismatch samples | 0.01171 |  | 0.06958 | <= 0.5 | LSB | extracted (comparator load) |
-| sampling_error | sampling.error_mv | tt, ss, ff | 0.4202 | 0.5551 | 0.6009 | <= 2.2 | mV | extracted (comparator load) |
+| conversion_time | conversion.time_ns | ss at -40 C, ss at 105 C | 34.5 |  | 37.3 | <= 45 | ns | extracted |
+| dnl | dac_weights.max_dnl_lsb | tt, ss, ff | 0.01912 | 0.01914 | 0.02244 | <= 0.5 | LSB | extracted (comparator load) |
+| dnl_mismatch | dac_weights.max_dnl_lsb | tt, 20 mismatch samples | 0.01108 |  | 0.06871 | <= 0.5 | LSB | extracted (comparator load) |
+| sampling_error | sampling.error_mv | tt, ss, ff | 0.4487 | 0.514 | 0.6311 | <= 2.2 | mV | extracted (comparator load) |
 | noise | noise.input_noise_mv | tt at 105 C, ss at 105 C, ff at 105 C | 0.6748 | 0.6876 | 0.7003 | <= 1.5 | mV | extracted |
-| sndr | model.sndr_db | tt, ss, ff | 48.39 | 48.49 | 48.57 | >= 43.5 | dB | model |
-| power | power.power_uw | tt |  | 205.3 |  | <= 300 | uW | extracted |
-| model_agreement | model_agreement.max_difference_lsb | tt, ss, ff | 0 | 1 | 1 | <= 1 | LSB | model and extracted |
-| comparator_offset | comparator.offset_mv | tt, sigma of 20 samples |  | 8.006 |  | reported | mV | extracted |
-| rate_25msps | dc_levels_25msps.max_error_lsb | tt |  | 1.008 |  | <= 1 | LSB | extracted |
-| sfdr | model.sfdr_db | tt, ss, ff | 64.6 | 67.26 | 67.26 | >= 60 | dB | model |
+| sndr | model.sndr_db | tt, ss, ff | 48.43 | 48.48 | 48.54 | >= 43.5 | dB | model |
+| power | power.power_uw | tt |  | 205.7 |  | <= 300 | uW | extracted |
+| model_agreement | dc_levels.model_difference_lsb | tt, ss, ff | 0 | 1 | 1 | <= 1 | LSB | model and extracted |
+| comparator_offset | comparator.offset_mv | tt, sigma of 20 samples |  | 7.969 |  | reported | mV | extracted |
+| rate_25msps | dc_levels_25msps.max_error_lsb | tt |  | 0.5765 |  | <= 1 | LSB | extracted |
+| sfdr | model.sfdr_db | tt, ss, ff | 63.45 | 66.56 | 67.38 | >= 60 | dB | model |
 | control_bench | control_bench.failures | one run |  | 0 |  | <= 0 | failures | model (RTL) |
 | control_reset | control_reset.unknown_outputs | one run |  | 0 |  | <= 0 | outputs | RTL |
 | control_routing | control_flow.route_violations | one run |  | 0 |  | <= 0 | violations | routed control |
-| control_setup_slow | control_flow.setup_slack_slow_ns | one run |  | 0.228 |  | >= 0 | ns | routed control |
-| control_hold_slow | control_flow.hold_slack_slow_ns | one run |  | 0.64 |  | >= 0 | ns | routed control |
-| control_setup_fast | control_flow.setup_slack_fast_ns | one run |  | 1.272 |  | >= 0 | ns | routed control |
+| control_setup_slow | control_flow.setup_slack_slow_ns | one run |  | 0.629 |  | >= 0 | ns | routed control |
+| control_hold_slow | control_flow.hold_slack_slow_ns | one run |  | 0.449 |  | >= 0 | ns | routed control |
+| control_setup_fast | control_flow.setup_slack_fast_ns | one run |  | 1.427 |  | >= 0 | ns | routed control |
 | control_hold_fast | control_flow.hold_slack_fast_ns | one run |  | 0.204 |  | >= 0 | ns | routed control |
 | sequencer_order | sequencer.bad_stores | tt, ss, ff | 0 | 0 | 0 | <= 0 | stores | extracted |
 | clkc_after_switch_off | conversion.clkc_before_switch_off | ss at -40 C, ss at 105 C | 0 |  | 0 | <= 0 | conversions | extracted |
 | reset_clears_rails | startup.rails_in_reset | tt, ss, ff | 0 | 0 | 0 | <= 0 | rails | extracted |
-| sampling_error_slow | sampling.error_mv | ss at -40 C, ss at 105 C | 0.4202 |  | 0.4955 | <= 2.2 | mV | extracted (comparator load) |
-| sampler_stress | sampling.stress_peak_v | tt, ss, ff | 1.917 | 1.917 | 1.979 | <= 1.95 | V | extracted (comparator load) |
+| sampling_error_slow | sampling.error_mv | ss at -40 C, ss at 105 C | 0.4487 |  | 0.4543 | <= 2.2 | mV | extracted (comparator load) |
+| sampler_stress | sampling.stress_peak_v | tt, ss, ff | 1.921 | 1.921 | 1.931 | <= 1.95 | V | extracted (comparator load) |
 | full_scale | model.full_scale_v | tt, ss, ff | 2.013 | 2.03 | 2.043 | >= 2 | V | model |
 | control_gate_level | control_flow.gate_level_failures | one run |  | 0 |  | <= 0 | failures | routed control |
-| control_power | control_flow.power_uw | one run |  | 41.7 |  | <= 40 | uW | routed control |
-| power_macro | power.power_uw | tt |  | 205.3 |  | <= 200 | uW | extracted |
+| control_power | control_flow.power_uw | one run |  | 34.8 |  | <= 40 | uW | routed control |
+| power_macro | power.power_uw | tt |  | 205.7 |  | <= 200 | uW | extracted |
 
 Other figures of the same run:
 
@@ -115,17 +116,17 @@ Other figures of the same run:
 | Full scale, model's weights deck (Vpp) | 2.030 | 2.043 | 2.013 | extracted |
 | Full scale, CDAC and comparator alone (Vpp) | 2.048 | 2.057 | 2.035 | extracted (comparator load) |
 | Comparator offset, nominal matching (mV) | 0.22 | 0.16 | 0.26 | extracted |
-| Sampler lag of the held sample at mid scale (ps) | 187 | 357 | 167 | extracted (comparator load) |
-| Sampler turn-off after track falls (ns) | 0.172 | 0.228 | 0.136 | extracted (comparator load) |
-| Loop with the comparator, track falling to done (ns) | 26.1 | 36.7 | 20.5 | extracted |
-| SNDR, interleaved 128-point transistor record (dB) | 48.4 | | | extracted |
+| Sampler lag of the held sample at mid scale (ps) | 231 | 425 | 191 | extracted (comparator load) |
+| Sampler turn-off after track falls (ns) | 0.127 | 0.161 | 0.108 | extracted (comparator load) |
+| Loop with the comparator, track falling to done (ns) | 26.0 | 36.7 | 20.5 | extracted |
+| SNDR, interleaved 128-point transistor record (dB) | 49.0 | | 48.7 | extracted |
 
 The reference span of 1.05 V gives at least 2 Vpp at every corner with each top plate
 at its 27 fF budget, so the end levels of dc_levels no longer clip. The endpoint fit
 then leaves the quantization of the other levels, which is why dc_levels reads 0.58 to
-0.93 LSB on codes that are otherwise ideal to within a code. The transistor record
-comes from `make fft` (below), not from the sign-off run, and is from the core before
-its redesign for energy.
+0.79 LSB on codes that are otherwise ideal to within a code. The transistor records
+come from `make fft` at tt and ff on commit 62b5ce0 (README, Results), not from the
+sign-off run.
 
 The Source column says what was simulated. Only the comparator and the sequencer are
 drawn, so "extracted" is a run in which they are simulated as Magic extracts them from
@@ -161,13 +162,13 @@ eoc is high. eoc stays low for the first conversion after reset release.
 |---|---|---|---|---|---|
 | Clock frequency, 4 fs | 0.167 | 64 | 100 | MHz | |
 | Track window, one clock cycle | | 15.6 | | ns | at 64 MHz |
-| Sampler turn-off after track falls | 0.136 (ff) | 0.172 | 0.228 (ss) | ns | extracted (comparator load) |
-| Track falling to done | 20.5 (ff) | 26.1 | 37.5 (ss, -40 C) | ns | extracted (sequencer bench at tt and ff, conversion bench at ss) |
+| Sampler turn-off after track falls | 0.108 (ff) | 0.127 | 0.161 (ss) | ns | extracted (comparator load) |
+| Track falling to done | 20.5 (ff) | 26.0 | 37.3 (ss, -40 C) | ns | extracted (sequencer bench at tt and ff, conversion bench at ss) |
 | Track falling to the capture edge | | 46.875 | | ns | three clock cycles |
 | eoc high | | 15.6 | | ns | one clock cycle |
 
 At 25 MS/s (100 MHz clock) the window is 10 ns and the capture edge comes 30 ns after
-track falls; the stretch row rate_25msps reads 1.008 LSB at tt on the 32 DC levels (missed by 0.008 LSB, pending), and
+track falls; the stretch row rate_25msps reads 0.58 LSB at tt on the 32 DC levels, and
 the other corners were not run there.
 
 ## Lowest sample rate
@@ -203,7 +204,7 @@ above). At tt the regeneration bench (`signoff sim signoff/sar_adc.toml regenera
 1.09, 1.25, 1.40 and 1.56 ns at 1 mV, 100 uV, 10 uV and 1 uV of input, a time constant
 of 67 ps.
 
-A conversion ends 37.5 ns after track falls at ss, -40 C, and the control reads the bits
+A conversion ends 37.3 ns after track falls at ss, -40 C, and the control reads the bits
 46.875 ns after track falls, with dp/dn constrained to arrive by 45 ns. A decision may
 therefore take about 7 ns longer than usual, which only an input within a few fV of a
 threshold needs. Such a conversion is not lost: the control forces the unresolved bits
@@ -224,36 +225,38 @@ All figures on this sheet were simulated with these sources. At tt and 16 MS/s w
 -1 dBFS sine, vrefp supplies 4.8 uA on average and vrefn sinks 4.2 uA, vcm carries
 0.3 uA, and the decoupling delivers the DAC's charge within each conversion (peaks of
 about 40 uA reach the sources). The supply draws 160 uA on average with peaks of
-3.9 mA (bench power_blocks, extracted core).
+3.9 mA (bench power_blocks, extracted core, commit 3bbc25b, before the sequencer took
+its own buffer of track).
 
 ## Power by block
 
 At tt, 1.8 V, 27 C and 16 MS/s with a -1 dBFS sine near Nyquist. The macro's blocks were
 measured with an ammeter in each block's supply (bench power_blocks, `signoff sim
-signoff/sar_adc.toml power_blocks --corner tt` on commit 3bbc25b, comparator and
-sequencer extracted, 8 conversions). The control's power comes from OpenSTA at the tt
+signoff/sar_adc.toml power_blocks --corner tt` on the netlists and layout of commit
+62b5ce0, comparator and sequencer extracted, default xtrtol, 8 conversions). The control's power comes from OpenSTA at the tt
 Liberty on its routed netlist and parasitics, with the activity of its gate-level
 testbench (bench control_flow).
 
 | Block | Power (uW) |
 |---|---|
-| Samplers, both sides | 9.5 |
-| CDAC drivers | 27.4 |
-| References and vcm | 8.8 |
-| Comparator | 52.1 |
-| Sequencer | 99.3 |
-| Bench track buffer | 8.4 |
-| Macro, as the power row counts it | 205.5 |
-| Control (OpenSTA, track switching included) | 41.7 |
-| Macro with its control, track counted once | 238.8 |
+| Samplers, both sides | 9.6 |
+| CDAC drivers | 27.1 |
+| References and vcm | 8.7 |
+| Comparator | 51.6 |
+| Sequencer, its own buffer of track included | 106.2 |
+| Bench track buffer | 2.4 |
+| Macro, as the power row counts it (bench power) | 205.7 |
+| Control (OpenSTA, track switching included) | 34.8 |
+| Macro with its control, track counted once | 238.1 |
 
 The power row of the specification (at most 300 uW) holds the transistor macro and is
 met. The project's own rows ask at most 200 uW for the macro, to leave room for the
-drawn array, and at most 40 uW for the control. Both are pending. The sequencer and
-the comparator still draw most of the macro's power, in their clock lanes and in the
-ready, outp and outn lanes. Track carries about 160 fF, most of it the sequencer's
-clear gates and lanes, and the bench's track buffer and the control's track driver
-each spend about 8 uW on it.
+drawn array, and at most 40 uW for the control. The control's row is met, and the
+macro's is pending at 205.7 uW. The sequencer and the comparator still draw most of the
+macro's power, in their clock lanes and in the ready, outp and outn lanes. Track carries
+32 fF (the samplers' track buffers, the input of the sequencer's own buffer of track
+and the wire); the sequencer's buffer drives the clears of its bit rails and token
+stages.
 
 ## Plots
 
@@ -268,20 +271,22 @@ each spend about 8 uW on it.
 DNL and INL come from the bit weights of the dac_weights bench (CDAC schematic with its
 drivers, extracted comparator as load) at tt, ss and ff. The model's spectrum is its
 8192-point record at tt, with parameters from the blocks at tt. The transistor spectrum
-is the 128-point record of `make fft`: eight runs of the whole converter at tt
+is the 128-point record of `make fft CORNER=tt`: eight runs of the whole converter at tt
 (extracted core), each 16 conversions of a -1 dBFS sine of 63 cycles in 128 samples
 (7.875 MHz), with input phases shifted by 16 samples and interleaved. The conversion
 waveforms are the first reported conversion of bench waveforms, 1/8 LSB above mid
 scale, at ss, -40 C, 1.71 V, extracted core. The commands are those of `make plots`,
 run on commit 27418ed for the DNL and INL plot and the conversion waveforms and on
-commit 1c7dcd9 for the model's spectrum, and `make fft` (the run named in the README),
-whose record is from the core before its redesign for energy.
+commit 1c7dcd9 for the model's spectrum, and `make fft` on commit 62b5ce0 at the
+default xtrtol for the transistor spectrum. The DNL plot and the conversion waveforms
+predate the sequencer's own buffer of track and the shorter dac_weights steps, which
+move their figures by less than 0.001 LSB and about 0.2 ns.
 
 ## Layout
 
 | Cell | Size | Devices |
 |---|---|---|
-| sar_comparator | 15.05 x 27.05 um | 40 |
-| sar_sequencer | 40.05 x 80.92 um | 500 |
+| sar_comparator | 15.05 x 27.05 um | 36 |
+| sar_sequencer | 51.75 x 82.89 um | 422 |
 
 ![sar_comparator](sar_comparator.png) ![sar_sequencer](sar_sequencer.png)
