@@ -188,8 +188,9 @@ extracted from their layouts unless marked otherwise.
      - Project row ``sampler_stress`` (``sampling.stress_peak_v`` at most 1.95 V, tt, ss
        and ff): 1.911 (tt), 1.918 (ss), 1.930 (ff) V, and 1.941 V at ff, -40 C in the
        crossings (``make crossings``); the sampling rows keep their margin. With the
-       redrawn sequencer's rail clears on track (about 160 fF) it reads 1.979 V at ss
-       and is pending.
+       redrawn sequencer's rail clears on track (about 160 fF) it read 1.979 V at ss;
+       with the sequencer's own buffer of track (32 fF on the port) it reads 1.921,
+       1.928 and 1.931 V at tt, ss and ff in the sign-off run of commit 62b5ce0.
    * - L2
      - At ss, -40 C, 1.71 V an input on a threshold held the first decision for 8.5 ns.
      - moderate

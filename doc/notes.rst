@@ -120,8 +120,8 @@ Whole converter
   48.4 dB at tt. The six conversions of the earlier sweep held no code near a threshold
   at ff. Every deck now keeps the default, and dc_levels at ff reads 0.647 LSB there
   against 0.93 LSB at xtrtol 4 (``signoff sim signoff/sar_adc.toml dc_levels --corner
-  ff``). A 32-conversion run at tt took 263 CPU-seconds at the default on a machine
-  running two other simulations.
+  ff``). A 32-conversion run at tt takes 354 CPU-seconds at the default, pinned to one
+  core with nothing else running (``make run``).
 - Any XSPICE instance in a deck makes ngspice take about 2.5 times as many timepoints
   through each conversion. In a 120 ns slice of the tt dc_levels deck, 617 timepoints
   were accepted with the control replaced by a pulse source and 1520 with only an
