@@ -41,3 +41,14 @@ xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
+
+* CONVERTER'S TRACK NET
+* What the sampler benches hang on track besides the two samplers: the sequencer's track
+* inverter (its gates) with its drawn lane, 7 fF in the extracted cell, and the top
+* netlist's 15 fF wire estimate.
+.subckt bench_track_load track vdd vss
+cwire track vss 15f
+clane track vss 7f
+xgaten vss track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgatep vdd track vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends

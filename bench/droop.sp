@@ -20,10 +20,7 @@ xrefs vrefp vrefn vcm vss bench_references
 * TRACK
 vtrack track_s vss pwl(0 0 9.95n 0 10.05n {vdd} {close_ns*1n - 50p} {vdd} {close_ns*1n + 50p} 0)
 xbuf_track track_s track vdd vss bench_buffer
-ctrack_wire track vss 15f
-ctrack_lane track vss 7f
-xtrack_gaten vss track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrack_gatep vdd track vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtrack_load track vdd vss bench_track_load
 
 * INPUT
 * The input sits at -1 V differential for most of the window, so vinp's gate holds

@@ -19,11 +19,7 @@ xrefs vrefp vrefn vcm vss bench_references
 .param period=62.5n window=15.625n first=10n
 vtrack track_s vss pulse(0 {vdd} {first - 50p} 100p 100p {window - 100p} {period})
 xbuf_track track_s track vdd vss bench_buffer
-* the sequencer's track inverter and lane and the wire estimate of the converter's track net
-ctrack_wire track vss 15f
-ctrack_lane track vss 7f
-xtrack_gaten vss track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrack_gatep vdd track vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtrack_load track vdd vss bench_track_load
 
 * INPUT
 * -1 dBFS of the nominal 2 Vpp at 29/64 of the sample rate. The window advances 163

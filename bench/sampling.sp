@@ -14,14 +14,9 @@ xrefs vrefp vrefn vcm vss bench_references
 * Five 15 ns windows every 30 ns from 10 ns. The first one only sets up the old sample.
 vtrack track_s vss pulse(0 {vdd} 9.95n 100p 100p 14.9n 30n)
 xbuf_track track_s track vdd vss bench_buffer
-* The converter's track net also carries the sequencer's track inverter with its drawn
-* lane, 7 fF in the extracted cell, and the top netlist's wire estimate. The MOS pair
-* stands for the inverter's gates. With only the two samplers on it the buffer's edge
-* overshot vdd by 73 mV at ff, -40 C.
-ctrack_wire track vss 15f
-ctrack_lane track vss 7f
-xtrack_gaten vss track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrack_gatep vdd track vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* The converter's track net also carries the sequencer's track inverter and wire. With
+* only the two samplers on it the buffer's edge overshot vdd by 73 mV at ff, -40 C.
+xtrack_load track vdd vss bench_track_load
 
 * INPUT STEPS
 * The differential input alternates -1 V, +1 V, -1 V, +1 V, -1 V from window to window
