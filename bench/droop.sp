@@ -26,7 +26,9 @@ xtrack_load track vdd vss bench_track_load
 * The input sits at -1 V differential for most of the window, so vinp's gate holds
 * the lowest boosted level and vinn's the highest, then steps to +1 V 15 ns before
 * the window closes, as in the sampling bench.
-.param hi={vcm_v + 0.5} lo={vcm_v - 0.5}
+* The input's common mode is vcm unless a run sets incm_v (range vcm +-100 mV).
+.param incm_v={vcm_v}
+.param hi={incm_v + 0.5} lo={incm_v - 0.5}
 vsrcp srcp vss pwl(0 {lo} {step_ns*1n} {lo} {step_ns*1n + 100p} {hi})
 vsrcn srcn vss pwl(0 {hi} {step_ns*1n} {hi} {step_ns*1n + 100p} {lo})
 rsrcp srcp vinp 100

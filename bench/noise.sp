@@ -12,10 +12,12 @@ xref vrefp vrefn vcm 0 bench_references
 * COMPARATOR AT ITS INTEGRATING BIAS
 * Both latch nodes are held at vdd through 1 ohm, as at the start of evaluation, so
 * the input pair carries its integration current through the latch NMOS pair.
+* The input's common mode is vcm unless a run sets incm_v (range vcm +-100 mV).
+.param incm_v={vcm_v}
 vclkdc clkdc_src 0 {vdd}
 xclkdcbuf clkdc_src clkdc vdd 0 bench_buffer
-vcinp csrcp 0 dc {vcm_v} ac 1
-vcinn csrcn 0 dc {vcm_v}
+vcinp csrcp 0 dc {incm_v} ac 1
+vcinn csrcn 0 dc {incm_v}
 rcinp csrcp cinp 100
 rcinn csrcn cinn 100
 xctopp cinp 0 sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
@@ -29,8 +31,8 @@ rholdn hold xcomp.latchn 1
 * A second instance of the same cell, clocked, gives the integration time.
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 1.4n 3n)
 xclkbuf clk_src clkc vdd 0 bench_buffer
-vtinp tsrcp 0 {vcm_v + 0.5m}
-vtinn tsrcn 0 {vcm_v - 0.5m}
+vtinp tsrcp 0 {incm_v + 0.5m}
+vtinn tsrcn 0 {incm_v - 0.5m}
 rtinp tsrcp tinp 100
 rtinn tsrcn tinn 100
 xttopp tinp 0 sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
@@ -40,8 +42,8 @@ xcompt tinp tinn clkc toutp toutn tready vdd 0 sar_comparator
 * SAMPLING NETWORK IN TRACK
 vtrk trk_src 0 {vdd}
 xtrkbuf trk_src track vdd 0 bench_buffer
-vsinp ssrcp 0 dc {vcm_v} ac 1
-vsinn ssrcn 0 dc {vcm_v}
+vsinp ssrcp 0 dc {incm_v} ac 1
+vsinn ssrcn 0 dc {incm_v}
 rsinp ssrcp vinp 100
 rsinn ssrcn vinn 100
 xsamplep vinp topp track vdd 0 sar_sampler

@@ -17,9 +17,11 @@ xclkbuf clk_src clkc vdd 0 bench_buffer
 * INPUT
 * The control section sets the two halves of the differential input before each run.
 * They sit in series with the common mode, because an altered value is passed as text
-* with six digits, which would round 0.9000005 V to 0.900001 V.
-vcmp cmp 0 dc {vcm_v}
-vcmn cmn 0 dc {vcm_v}
+* with six digits, which would round 0.9000005 V to 0.900001 V. The common mode is
+* vcm unless a run sets incm_v (the input common-mode range is vcm +-100 mV).
+.param incm_v={vcm_v}
+vcmp cmp 0 dc {incm_v}
+vcmn cmn 0 dc {incm_v}
 vinp srcp cmp dc 0
 vinn srcn cmn dc 0
 rsrcp srcp inp 100
@@ -51,11 +53,13 @@ let limit = 45n
 
 * TRIP POINT
 * Bisection on the differential input to 2 nV, one decision a run. Offset cancels
-* nothing here, so every input below is taken from this point.
-let low = -500u
-let high = 500u
+* nothing here, so every input below is taken from this point. The bracket holds the
+* drawn comparator's own offset, 0.84 mV at most at nominal matching (sar_core row
+* comparator_systematic_offset); at +-500 uV the trip point at tt fell outside it.
+let low = -2m
+let high = 2m
 let step = 0
-while step lt 19
+while step lt 21
   let middle = (low + high) / 2
   let vp = middle / 2
   let vn = -middle / 2

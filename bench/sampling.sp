@@ -20,8 +20,10 @@ xtrack_load track vdd vss bench_track_load
 
 * INPUT STEPS
 * The differential input alternates -1 V, +1 V, -1 V, +1 V, -1 V from window to window
-* and moves 3 ns after the window closes, once the sample has been measured.
-.param hi={vcm_v + 0.5} lo={vcm_v - 0.5}
+* and moves 3 ns after the window closes, once the sample has been measured. The
+* input's common mode is vcm unless a run sets incm_v (range vcm +-100 mV).
+.param incm_v={vcm_v}
+.param hi={incm_v + 0.5} lo={incm_v - 0.5}
 vsrcp srcp vss pwl(0 {lo} 28n {lo} 28.1n {hi} 58n {hi} 58.1n {lo} 88n {lo} 88.1n {hi} 118n {hi} 118.1n {lo})
 vsrcn srcn vss pwl(0 {hi} 28n {hi} 28.1n {lo} 58n {lo} 58.1n {hi} 88n {hi} 88.1n {lo} 118n {lo} 118.1n {hi})
 rsrcp srcp vinp 100
@@ -31,8 +33,18 @@ rsrcn srcn vinn 100
 * Code 0 after windows 0 and 3, code 255 after windows 1 and 2, so each code is left
 * by a rising and by a falling step. Bits drop 0.5 ns after track rises, as the
 * sequencer clears them, once the switches have closed.
-vdn dn_s vss pwl(0 0 28n 0 28.1n {vdd} 40.45n {vdd} 40.55n 0 118n 0 118.1n {vdd} 130.45n {vdd} 130.55n 0)
-vdp dp_s vss pwl(0 0 58n 0 58.1n {vdd} 70.45n {vdd} 70.55n 0 88n 0 88.1n {vdd} 100.45n {vdd} 100.55n 0)
+* After windows 2 and 3 these codes cross their sample: they move each top plate a
+* further half span away from the common mode, which a conversion never does, and at
+* an input common mode of vcm + 100 mV park a top plate at 2.0 V under the grounded
+* switch gate. With follow_codes=1 each code is instead the one that its sample
+* converts to (code 0 after windows 0 and 2, code 255 after windows 1 and 3), so the
+* top plates end each hold near the common mode, as in the converter.
+.param follow_codes=0
+.param second_dn={(118 - 30 * follow_codes) * 1n} second_dp={(88 + 30 * follow_codes) * 1n}
+vdn dn_s vss pwl(0 0 28n 0 28.1n {vdd} 40.45n {vdd} 40.55n 0 {second_dn} 0 {second_dn + 0.1n} {vdd}
++ {second_dn + 12.45n} {vdd} {second_dn + 12.55n} 0)
+vdp dp_s vss pwl(0 0 58n 0 58.1n {vdd} 70.45n {vdd} 70.55n 0 {second_dp} 0 {second_dp + 0.1n} {vdd}
++ {second_dp + 12.45n} {vdd} {second_dp + 12.55n} 0)
 xbuf_dp7 dp_s dp7 vdd vss bench_buffer
 xbuf_dp6 dp_s dp6 vdd vss bench_buffer
 xbuf_dp5 dp_s dp5 vdd vss bench_buffer
@@ -62,6 +74,8 @@ xcomparator topp topn clkc outp outn ready vdd vss sar_comparator
 * KLU takes 12 % less time here than the default solver, with the same figures.
 .options klu
 
+.csparam follow_codes={follow_codes}
+
 .control
 save v(vdd) v(topp) v(topn) v(srcp) v(srcn) v(track) v(vinp) v(vinn)
 + v(xsamplerp.gate) v(xsamplerp.top) v(xsamplerp.bot) v(xsamplerp.ctl) v(xsamplerp.gateoff)
@@ -86,17 +100,27 @@ let read3 = close3 + 1n
 let read4 = close4 + 1n
 meas tran error_rise_code0 find error at=$&read1
 meas tran error_fall_code255 find error at=$&read2
-meas tran error_rise_code255 find error at=$&read3
-meas tran error_fall_code0 find error at=$&read4
+if follow_codes > 0.5
+  * windows 3 and 4 leave the same codes as windows 1 and 2
+  meas tran error_rise_code0_again find error at=$&read3
+  meas tran error_fall_code255_again find error at=$&read4
+  let third = error_rise_code0_again
+  let fourth = error_fall_code255_again
+else
+  meas tran error_rise_code255 find error at=$&read3
+  meas tran error_fall_code0 find error at=$&read4
+  let third = error_rise_code255
+  let fourth = error_fall_code0
+end
 let worst = abs(error_rise_code0)
 if abs(error_fall_code255) > worst
   let worst = abs(error_fall_code255)
 end
-if abs(error_rise_code255) > worst
-  let worst = abs(error_rise_code255)
+if abs(third) > worst
+  let worst = abs(third)
 end
-if abs(error_fall_code0) > worst
-  let worst = abs(error_fall_code0)
+if abs(fourth) > worst
+  let worst = abs(fourth)
 end
 let error_mv = worst * 1000
 echo "error_mv = $&error_mv"

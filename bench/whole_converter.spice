@@ -11,7 +11,10 @@
 .options klu
 
 xref vrefp vrefn vcm 0 bench_references_ramped ramp={ramp_ns*1n}
-vinputcm incm 0 {vcm_v}
+* The input's common mode is vcm unless a run sets incm_v; the datasheet's input
+* common-mode range is vcm +-100 mV.
+.param incm_v={vcm_v}
+vinputcm incm 0 {incm_v}
 rinp vinp_s vinp 100
 rinn vinn_s vinn 100
 

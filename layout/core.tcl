@@ -69,9 +69,12 @@ proc cmp_device {name kind w l x row gate left right} {
     global cmp_cells cmp_row
     lassign $cmp_row($row) edge side gatechannel drainchannel
     set key $kind/$w/$l
+    # kind n, p or nlvt, the low-Vt NMOS of the input row
+    set device [expr {$kind eq "nlvt" ? "sky130_fd_pr__nfet_01v8_lvt" : "sky130_fd_pr__${kind}fet_01v8"}]
+    set kind [string index $kind 0]
     if {![info exists cmp_cells($key)]} {
         box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 cmp_new w $w l $l nf 1 guard 0 topc 1 botc 0
+        magic::gencell sky130::$device cmp_new w $w l $l nf 1 guard 0 topc 1 botc 0
         set cmp_cells($key) [instance list celldef cmp_new]
         select cell cmp_new
         delete
@@ -205,17 +208,18 @@ set cmp_row(nbuffer) {23.695 down c5 c6}
 # INPUT PAIR AND TAIL
 # Two 2 um fingers a side in the order A B B A, common-centroid and the halves a
 # mirror image of each other, with a shorted dummy at each end and the tail fingers
-# beyond. The inner fingers turn their tail terminals to the centre line, where the
-# latch sources come down at the same x. The tail track lies below the drain tracks,
-# so those stubs stay apart in height.
+# beyond. The whole row is low-Vt, so no standard-Vt device sits beside the low-Vt
+# implant of a finger. The inner fingers turn their tail terminals to the centre line,
+# where the latch sources come down at the same x. The tail track lies below the drain
+# tracks, so those stubs stay apart in height.
 set finger 0
 foreach {x gate left right} {-2.75 vss tail tail -1.75 inp tail dip -0.75 inn din tail
                              0.75 inn tail din 1.75 inp dip tail 2.75 vss tail tail} {
-    cmp_device xpair_$finger n 2 0.15 $x pair $gate $left $right
+    cmp_device xpair_$finger nlvt 2 0.15 $x pair $gate $left $right
     incr finger
 }
-cmp_device xtail_0 n 2 0.15 -3.75 pair clkc vss tail
-cmp_device xtail_1 n 2 0.15 3.75 pair clkc tail vss
+cmp_device xtail_0 nlvt 2 0.15 -3.75 pair clkc vss tail
+cmp_device xtail_1 nlvt 2 0.15 3.75 pair clkc tail vss
 foreach net {inp inn} {
     cmp_reach c1 $net -1.75
     cmp_reach c1 $net 1.75

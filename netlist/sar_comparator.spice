@@ -4,16 +4,24 @@
 * Each side is two 2 um fingers, one instance a finger as drawn. The kit scales each
 * device's Vth mismatch up for narrow and small devices, so four 1.25 um fingers had
 * about 1.45 times the Vth spread of one 5 um device. 4 um a side at 0.15 um gives
-* 0.64 mV rms of comparator noise at 105 C with the drawn wiring (noise bench).
-xtail1 tail clkc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail2 tail clkc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinp1 dip inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinp2 dip inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinn1 din inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinn2 din inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.66 to 0.73 mV rms of comparator noise at 105 C with the drawn wiring (noise bench).
+* The whole row is low-Vt. With standard-Vt fingers an input common mode of 0.8 V
+* (vcm - 100 mV) left the pair about 0.1 V of overdrive at ss, -40 C: a 1 mV decision
+* took 2.86 ns against 1.45 ns at vcm, and the conversion 43.9 ns. Low-Vt fingers of
+* the same size decide in 1.53 ns there (conversion 37.5 ns) with the same gate area
+* on the top plates; the kit's low-Vt mismatch is not scaled for small devices, so the
+* pair's own spread is a little lower, while the drawn cell's offset sigma is 12.4 mV
+* against 10.7 mV over 100 samples, as the pair's lower gain lets more of the latch
+* through. Tail and dummies share the pair's implant.
+xtail1 tail clkc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail2 tail clkc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp1 dip inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp2 dip inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn1 din inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn2 din inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * end dummies of the pair's row, off and shorted to tail, as wide as the fingers
-xdummy1 tail vss tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdummy2 tail vss tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy2 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LATCH
 * 1 um keeps the loop time at ss, -40 C with a third less gate load on each latch node

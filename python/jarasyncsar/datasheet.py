@@ -43,9 +43,21 @@ def limit(row):
 
 
 def place_name(place):
-    """'ss temp=-40' as 'ss at -40 C'."""
-    corner, _, setting = place.partition(" temp=")
-    return f"{corner} at {setting} C" if setting else place
+    """'ss incm_v=0.8 temp=-40.0' as 'ss at -40 C, input CM 0.8 V'."""
+    corner, *settings = place.split()
+    words = [corner]
+    extra = []
+    for setting in settings:
+        key, _, value = setting.partition("=")
+        if key == "temp":
+            words[0] = f"{corner} at {float(value):g} C"
+        elif key == "incm_v":
+            extra.append(f"input CM {float(value):g} V")
+        elif key == "follow_codes" and float(value) > 0:
+            extra.append("codes as converted")
+        else:
+            extra.append(setting)
+    return " ".join(words) + "".join(f", {word}" for word in extra)
 
 
 def table(values, rows):
@@ -65,7 +77,8 @@ def table(values, rows):
         elif bench.startswith("control"):
             where = "one run"
         else:
-            where = ", ".join(place_name(place) for place in places)
+            names = [place_name(place) for place in places]
+            where = ("; " if any("," in name for name in names) else ", ").join(names)
         low, high = (min(numbers), max(numbers)) if len(numbers) > 1 else ("", "")
         if len(numbers) == 1:
             typical = numbers[0]

@@ -98,6 +98,26 @@ def table(conversions, schedule, model=None):
 
 # TRANSISTORS AND MODEL IN ONE RUN
 
+def with_input_common_mode(deck):
+    """The deck with the input common mode that signoff sets (SIGNOFF_INCM_V), if any.
+
+    The harness defaults incm_v to vcm; a row's value is set last, before .end, as
+    signoff does in a plain deck. The model that follows stays at vcm: its agreement
+    at another common mode is printed and no row reads it.
+    """
+    value = os.environ.get("SIGNOFF_INCM_V")
+    if value is None:
+        return deck
+    try:
+        volts = float(value)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_INCM_V={value!r} is not a voltage") from None
+    lines = deck.rstrip("\n").splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise SimulationError("bench/dc_levels.sp does not end with .end")
+    return "\n".join(lines[:-1] + [f".param incm_v={volts:.6g}", ".end"]) + "\n"
+
+
 def simulate(rate):
     """bench/dc_levels.sp on signoff's cells, then the model on the same levels; the figures of both.
 
@@ -113,6 +133,7 @@ def simulate(rate):
     (folder / "whole_converter.spice").write_text(harness)
     deck = deck_text(corner, ROOT / "bench" / "dc_levels.sp",
                      ["netlist/sar_adc.spice", folder / "whole_converter.spice", "bench/stimulus_16msps.spice"])
+    deck = with_input_common_mode(deck)
     run_deck(folder, "dc_levels", deck)
     conversions = read_conversions(folder / "codes.txt")
     figures = judge(conversions, rate)
