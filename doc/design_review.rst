@@ -249,7 +249,8 @@ The figures are those of the runs named, with the comparator and sequencer extra
      - ``make energy`` (count against supply within 15 %: 1.05 and 1.11 before, see
        doc/notes.rst for after) and ``power_blocks`` at tt. Row ``control_power`` (at
        most 40 uW) is met at 34.8 uW once track carries 32 fF; row ``power_macro`` (at
-       most 200 uW) reads 205.7 uW and stands in the pending list with its attempts.
+       most 200 uW) reads 206.1 uW in the sign-off run of commit 4c4ca19 (205.7 uW before
+       the low-Vt input row) and stands in the pending list with its attempts.
    * - R15
      - The conversion at ss, -40 C already took 40.3 ns, and ready's load is on the loop
        at both edges.
@@ -285,8 +286,8 @@ Tolerance and track review
 --------------------------
 
 The review of the redrawn core and of the plan's sections on track distribution and CPU
-found the cases below. R19, R20 and R24 concern the drawn array, the assembled macro
-and the input common-mode range, which are not built yet.
+found the cases below. R19 and R20 concern the drawn array and the assembled macro,
+which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +324,7 @@ and the input common-mode range, which are not built yet.
        block meter of ``power_blocks`` includes; the port carries 32 fF. Driver logic a
        half-array comes with the drawn array.
      - ``power_blocks`` at tt (sequencer 106.2 uW, of which the buffer and its clear
-       lanes take 8.1 uW in ``make energy``) and row ``power_macro`` (205.7 uW, pending).
+       lanes take 8.1 uW in ``make energy``) and row ``power_macro`` (206.1 uW, pending).
    * - R23
      - The CPU budget named no machine: one commit's ``.ci/run`` took 100.8
        CPU-minutes on one idle 8-core machine and 209.7 on another.
@@ -335,5 +336,30 @@ and the input common-mode range, which are not built yet.
        decisions, dac_weights steps from their own settling, and each planted fault
        from its shortest bench.
      - ``time taskset -c 0,1 bash .ci/run`` on a clean clone of commit 62b5ce0: 48.3
-       minutes and 86.6 CPU-minutes, with the per-check times of report.json in the
-       README (Running it).
+       minutes and 86.6 CPU-minutes; of commit 4c4ca19, with the rows of the input
+       common-mode range: 56.4 minutes and 104.4 CPU-minutes, with the per-check times
+       of report.json in the README (Running it).
+   * - R24
+     - An input common mode below vcm stalls the loop at the slow, cold corner: with the
+       input at vcm - 100 mV the extracted converter of commit 9c97135 at ss, -40 C,
+       1.71 V converted in 43.6 to 47.0 ns in the review's record, and some conversions
+       timed out, because the standard-Vt input pair has about 0.1 V of overdrive at
+       0.8 V there (the conversion bench here: 43.9 ns, no timeout in the six
+       conversions it judges).
+     - serious
+     - The comparator's input row (pair, dummies and tail) is low-Vt at the same size,
+       so the gate area on the top plates is unchanged; layout/core.tcl draws it and
+       sar_core's DRC and LVS pass. The benches take the input common mode as incm_v,
+       vcm by default, and the datasheet gives 0.8 to 1.0 V as the input common-mode
+       range. The 1 mV decision at ss, -40 C, 0.8 V takes 1.53 ns against 2.86 ns
+       before (bench comparator, ``--samples 0``).
+     - Project rows in the sign-off run of commit 4c4ca19: ``conversion_input_cm`` (ss,
+       1.71 V, -40 and 105 C, input CM 0.8 and 1.0 V, at most 40.3 ns with no timeout):
+       37.5, 34.5, 36.1 and 34.1 ns; ``dc_levels_input_cm`` (ss, -40 C, 0.8 V, at most
+       1 LSB): 0.58 LSB; ``sampler_stress_input_cm`` (1.0 V at tt, ss and ff, at most
+       1.95 V, each preset code the one its sample converts to): 1.851, 1.870 and
+       1.931 V. The earlier rows hold: conversion_time 36.0 and 33.9 ns, noise 0.71 to
+       0.77 mV, comparator_systematic_offset 0.50 / 0.30 / 0.84 mV, power 206.1 uW
+       against 205.7 before. The offset sigma reads 13.0 mV over the row's 20 samples
+       and 12.4 mV over 100 (10.7 mV over 100 with the standard-Vt row). Notes in
+       doc/notes.rst, Input common-mode range.

@@ -476,6 +476,56 @@ Sign-off CPU
   done_three_cycles_early is aimed at sequencer_order (6, 10 and 6 bad stores at tt, ss
   and ff, codes 176 and 72 for 180 and 78).
 
+Input common-mode range
+-----------------------
+
+The benches take the input's common mode as ``incm_v`` (vcm unless a row sets it), and
+the project rows of the range run it at 0.8 and 1.0 V. The figures below are from
+``signoff sim signoff/sar_adc.toml`` runs with the core extracted, at the default
+xtrtol, unless a line names the schematic.
+
+- With the standard-Vt input pair, an input common mode of 0.8 V left the pair about
+  0.1 V of overdrive at ss, -40 C, 1.71 V: a 1 mV decision took 2.86 ns against 1.45 ns
+  at 0.9 V and 1.24 ns at 1.0 V (bench comparator, ``--samples 0 --at
+  incm_v=0.8,0.9,1.0``), and the conversion 43.9 ns against 36.2 ns at 1.0 V (bench
+  conversion at ss, -40 C). At 105 C the same decision took 1.46 ns.
+- A stronger tail does not help, since the pair's threshold, not the tail, starves it:
+  on the schematic at ss, -40 C and 0.8 V the 1 mV decision took 1.65 ns with the
+  standard tail, 1.63 ns with low-Vt tail fingers and 1.60 ns with four tail fingers.
+  The fix is a low-Vt input row (pair, dummies and tail) of the same size: 1.53 ns at
+  0.8 V, and the conversion at ss reads 37.5 / 34.5 ns (-40 / 105 C) at 0.8 V and
+  36.1 / 34.1 ns at 1.0 V. The gate area on the top plates is unchanged, and full scale
+  at ff reads 2.013 Vpp as before (bench model at ff). Noise at 105 C reads 0.71,
+  0.67 and 0.77 mV (tt, ss, ff), and power at tt 206.1 uW against 205.7.
+- The 20-sample offset sigma read 13.0 mV against 7.97 mV before. Over 100 samples at
+  tt (``--samples 100``) the drawn cell reads 12.4 mV with the low-Vt row against
+  10.7 mV with the standard one, so the 20-sample figures sat low and high. The kit
+  scales the standard device's Vth spread up by 1.83 for a 2 / 0.15 um finger and does
+  not scale the low-Vt one, so the pair's own spread is a little lower (about 10.0 mV
+  against 11.2 mV differential); the schematic's 20 samples read 9.8 and 10.9 mV. The
+  drawn cell's rise comes from the latch side, which the low-Vt pair's lower
+  integration gain lets through.
+- For the same reason the drawn cell's systematic offset rose from 0.22 / 0.16 /
+  0.26 mV to 0.50 / 0.30 / 0.84 mV (tt, ss, ff; sar_core bench comparator_offset, at
+  most 1 mV). The schematic reads 0 at ff. Scratch edits of the extracted netlist at ff
+  show how little asymmetry that takes: 0.017 fF more from clkc to din gave 1.4 mV,
+  0.046 fF more from din to vss 1.7 mV, and din's coupling to latchp set equal to dip's
+  to latchn 0.6 mV. The layout is left as drawn.
+- The regeneration bench bisected its trip point within +-500 uV, and at tt the drawn
+  low-Vt cell trips at -550 uV, so the bisection ended at its edge and the decisions
+  were taken about the wrong point (two wrong, tau 27 ps). The bracket is now +-2 mV
+  with 21 halvings: tau 64 ps at tt. At ss the trip point (-331 uV) lay inside the old
+  bracket, and tau reads 224 ps.
+- At an input common mode of 1.0 V the sampling bench read 2.02, 2.03 and 2.01 V of
+  sampler stress (tt, ss, ff), above 1.95 V for 24 ns a run. The peak is the grounded
+  switch gate against a top plate held at 2.0 V: the bench's codes after windows 2 and
+  3 cross their samples and push each top plate a further half span from the common
+  mode, which a conversion never does. With each code the one that its sample
+  converts to (``follow_codes=1``) the top plates end each hold near the common mode,
+  and the stress reads 1.851, 1.870 and 1.931 V. Row sampler_stress_input_cm runs the
+  bench so; the rows at vcm keep the crossing codes, under which the bench reads
+  1.92 to 1.93 V.
+
 Records
 -------
 

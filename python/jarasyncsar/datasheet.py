@@ -80,7 +80,10 @@ def table(values, rows):
             names = [place_name(place) for place in places]
             where = ("; " if any("," in name for name in names) else ", ").join(names)
         low, high = (min(numbers), max(numbers)) if len(numbers) > 1 else ("", "")
-        if len(numbers) == 1:
+        if len(numbers) == 1 and typical is None and where != "one run":
+            # one figure at another corner than tt is a bound, not a typical value
+            high = numbers[0]
+        elif len(numbers) == 1:
             typical = numbers[0]
         lines.append("| " + " | ".join([
             name, row["figure"], where, number(low), number(typical), number(high), limit(row),

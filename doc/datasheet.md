@@ -11,10 +11,12 @@ the track window and registers the code.
 ## Features
 
 - 8 bits, 16 MS/s from a 64 MHz clock (four clock cycles a conversion)
-- 2 Vpp differential full scale about a common mode of 0.9 V
+- 2 Vpp differential full scale about a common mode of 0.9 V, input common mode
+  0.8 to 1.0 V
 - Bootstrapped LVT sampling switches, 15.6 ns track window
 - 127 unit MIM capacitors a side with Vcm-based switching, no capacitor for bit 0
-- Self-timed bit cycles, conversion within 45 ns at the slow corner
+- Self-timed bit cycles, conversion within 45 ns at the slow corner (37.5 ns at most
+  over the input common-mode range)
 - Dual-rail static bit registers, so a stalled loop is seen and its code forced
 - 1.71 to 1.89 V, -40 to 105 C, no trim
 
@@ -36,7 +38,7 @@ is synthesised with the host chip's logic and placed beside the macro.
 
 | Pin | Block | Direction | Description |
 |---|---|---|---|
-| vinp, vinn | sar_adc | analog in | Differential input, common mode at vcm |
+| vinp, vinn | sar_adc | analog in | Differential input, common mode vcm +- 100 mV |
 | vrefp, vrefn | sar_adc | analog in | References, vcm +- 0.5175 V |
 | vcm | sar_adc | analog in | Common mode, 0.9 V |
 | track | sar_adc, sar_ctrl | in, out | High: sample; falling edge starts the conversion |
@@ -56,6 +58,7 @@ is synthesised with the host chip's logic and placed beside the macro.
 | Supply vdd | 1.71 | 1.8 | 1.89 | V |
 | Temperature | -40 | 27 | 105 | C |
 | Common mode vcm | | 0.9 | | V |
+| Input common mode, (vinp + vinn) / 2 | 0.8 | 0.9 | 1.0 | V |
 | Reference span vrefp - vrefn | | 1.05 | | V |
 | Clock clk | 0.167 | 64 | 100 (stretch) | MHz |
 | Input, differential | -1 | | +1 | V |
@@ -67,31 +70,34 @@ the slow corner's other temperature name it.
 ## Performance
 
 Every row of the specification and of the project, from the sign-off run that `.ci/run`
-made on a clean clone of commit 62b5ce0, pinned to two cores (`signoff run
+made on a clean clone of commit 4c4ca19, pinned to two cores (`signoff run
 signoff/sar_adc.toml`; the table is typed by python/jarasyncsar/datasheet.py from that
 run's spec/values.csv). Every whole-converter run keeps ngspice's default tolerances.
 Min and max are over the corners or samples in the Conditions column, and Typ is the tt
-value. The control's rows come from one run each, with no corner. The run ends in
-`SIGNOFF OPEN`: the project's row power_macro (at most 200 uW) reads 205.7 uW and stands
-in the pending list. Every row of the specification itself is met, and so is the
-stretch row rate_25msps.
+value; a row held at one other corner gives its figure as Max. The control's rows come
+from one run each, with no corner. "Input CM" is the input's common mode where a row
+sets it (vcm otherwise), and "codes as converted" marks the sampling bench with each
+preset code the one that its sample converts to (Input common-mode range, below). The
+run ends in `SIGNOFF OPEN`: the project's row power_macro (at most 200 uW) reads
+206.1 uW and stands in the pending list. Every row of the specification itself is met,
+and so is the stretch row rate_25msps.
 
 | Row | Figure | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | dc_levels.max_error_lsb | tt |  | 0.5765 |  | <= 1 | LSB | extracted |
 | dc_levels | dc_levels.max_error_lsb | tt, ss, ff | 0.5765 | 0.5765 | 0.7882 | <= 1 | LSB | extracted |
 | startup | startup.bad_conversions | tt, ss, ff | 0 | 0 | 0 | <= 0 | conversions | extracted |
-| conversion_time | conversion.time_ns | ss at -40 C, ss at 105 C | 34.5 |  | 37.3 | <= 45 | ns | extracted |
-| dnl | dac_weights.max_dnl_lsb | tt, ss, ff | 0.01912 | 0.01914 | 0.02244 | <= 0.5 | LSB | extracted (comparator load) |
-| dnl_mismatch | dac_weights.max_dnl_lsb | tt, 20 mismatch samples | 0.01108 |  | 0.06871 | <= 0.5 | LSB | extracted (comparator load) |
-| sampling_error | sampling.error_mv | tt, ss, ff | 0.4487 | 0.514 | 0.6311 | <= 2.2 | mV | extracted (comparator load) |
-| noise | noise.input_noise_mv | tt at 105 C, ss at 105 C, ff at 105 C | 0.6748 | 0.6876 | 0.7003 | <= 1.5 | mV | extracted |
-| sndr | model.sndr_db | tt, ss, ff | 48.43 | 48.48 | 48.54 | >= 43.5 | dB | model |
-| power | power.power_uw | tt |  | 205.7 |  | <= 300 | uW | extracted |
-| model_agreement | dc_levels.model_difference_lsb | tt, ss, ff | 0 | 1 | 1 | <= 1 | LSB | model and extracted |
-| comparator_offset | comparator.offset_mv | tt, sigma of 20 samples |  | 7.969 |  | reported | mV | extracted |
+| conversion_time | conversion.time_ns | ss at -40 C, ss at 105 C | 33.92 |  | 36.03 | <= 45 | ns | extracted |
+| dnl | dac_weights.max_dnl_lsb | tt, ss, ff | 0.02072 | 0.02127 | 0.02504 | <= 0.5 | LSB | extracted (comparator load) |
+| dnl_mismatch | dac_weights.max_dnl_lsb | tt, 20 mismatch samples | 0.01134 |  | 0.07099 | <= 0.5 | LSB | extracted (comparator load) |
+| sampling_error | sampling.error_mv | tt, ss, ff | 0.4485 | 0.5131 | 0.6306 | <= 2.2 | mV | extracted (comparator load) |
+| noise | noise.input_noise_mv | tt at 105 C, ss at 105 C, ff at 105 C | 0.6659 | 0.7064 | 0.7712 | <= 1.5 | mV | extracted |
+| sndr | model.sndr_db | tt, ss, ff | 48.3 | 48.5 | 48.55 | >= 43.5 | dB | model |
+| power | power.power_uw | tt |  | 206.1 |  | <= 300 | uW | extracted |
+| model_agreement | dc_levels.model_difference_lsb | tt, ss, ff | 0 | 0 | 0 | <= 1 | LSB | model and extracted |
+| comparator_offset | comparator.offset_mv | tt, sigma of 20 samples |  | 13.04 |  | reported | mV | extracted |
 | rate_25msps | dc_levels_25msps.max_error_lsb | tt |  | 0.5765 |  | <= 1 | LSB | extracted |
-| sfdr | model.sfdr_db | tt, ss, ff | 63.45 | 66.56 | 67.38 | >= 60 | dB | model |
+| sfdr | model.sfdr_db | tt, ss, ff | 63.52 | 67.47 | 67.47 | >= 60 | dB | model |
 | control_bench | control_bench.failures | one run |  | 0 |  | <= 0 | failures | model (RTL) |
 | control_reset | control_reset.unknown_outputs | one run |  | 0 |  | <= 0 | outputs | RTL |
 | control_routing | control_flow.route_violations | one run |  | 0 |  | <= 0 | violations | routed control |
@@ -102,23 +108,26 @@ stretch row rate_25msps.
 | sequencer_order | sequencer.bad_stores | tt, ss, ff | 0 | 0 | 0 | <= 0 | stores | extracted |
 | clkc_after_switch_off | conversion.clkc_before_switch_off | ss at -40 C, ss at 105 C | 0 |  | 0 | <= 0 | conversions | extracted |
 | reset_clears_rails | startup.rails_in_reset | tt, ss, ff | 0 | 0 | 0 | <= 0 | rails | extracted |
-| sampling_error_slow | sampling.error_mv | ss at -40 C, ss at 105 C | 0.4487 |  | 0.4543 | <= 2.2 | mV | extracted (comparator load) |
-| sampler_stress | sampling.stress_peak_v | tt, ss, ff | 1.921 | 1.921 | 1.931 | <= 1.95 | V | extracted (comparator load) |
+| sampling_error_slow | sampling.error_mv | ss at -40 C, ss at 105 C | 0.4485 |  | 0.4577 | <= 2.2 | mV | extracted (comparator load) |
+| sampler_stress | sampling.stress_peak_v | tt, ss, ff | 1.922 | 1.922 | 1.931 | <= 1.95 | V | extracted (comparator load) |
 | full_scale | model.full_scale_v | tt, ss, ff | 2.013 | 2.03 | 2.043 | >= 2 | V | model |
+| conversion_input_cm | conversion.time_ns | ss at -40 C, input CM 0.8 V; ss at 105 C, input CM 0.8 V; ss at -40 C, input CM 1 V; ss at 105 C, input CM 1 V | 34.11 |  | 37.55 | <= 40.3 | ns | extracted |
+| sampler_stress_input_cm | sampling.stress_peak_v | tt, codes as converted, input CM 1 V; ss, codes as converted, input CM 1 V; ff, codes as converted, input CM 1 V | 1.851 | 1.851 | 1.931 | <= 1.95 | V | extracted (comparator load) |
+| dc_levels_input_cm | dc_levels.max_error_lsb | ss, input CM 0.8 V |  |  | 0.5765 | <= 1 | LSB | extracted |
 | control_gate_level | control_flow.gate_level_failures | one run |  | 0 |  | <= 0 | failures | routed control |
 | control_power | control_flow.power_uw | one run |  | 34.8 |  | <= 40 | uW | routed control |
-| power_macro | power.power_uw | tt |  | 205.7 |  | <= 200 | uW | extracted |
+| power_macro | power.power_uw | tt |  | 206.1 |  | <= 200 | uW | extracted |
 
 Other figures of the same run:
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | Full scale, model's weights deck (Vpp) | 2.030 | 2.043 | 2.013 | extracted |
-| Full scale, CDAC and comparator alone (Vpp) | 2.048 | 2.057 | 2.035 | extracted (comparator load) |
-| Comparator offset, nominal matching (mV) | 0.22 | 0.16 | 0.26 | extracted |
+| Full scale, CDAC and comparator alone (Vpp) | 2.048 | 2.058 | 2.035 | extracted (comparator load) |
+| Comparator offset, nominal matching (mV) | 0.50 | 0.30 | 0.84 | extracted (sar_core) |
 | Sampler lag of the held sample at mid scale (ps) | 231 | 425 | 191 | extracted (comparator load) |
 | Sampler turn-off after track falls (ns) | 0.127 | 0.161 | 0.108 | extracted (comparator load) |
-| Loop with the comparator, track falling to done (ns) | 26.0 | 36.7 | 20.5 | extracted |
+| Loop with the comparator, track falling to done (ns) | 25.3 | 35.2 | 20.0 | extracted |
 | SNDR, interleaved 128-point transistor record (dB) | 49.0 | | 48.7 | extracted |
 
 The reference span of 1.05 V gives at least 2 Vpp at every corner with each top plate
@@ -163,7 +172,8 @@ eoc is high. eoc stays low for the first conversion after reset release.
 | Clock frequency, 4 fs | 0.167 | 64 | 100 | MHz | |
 | Track window, one clock cycle | | 15.6 | | ns | at 64 MHz |
 | Sampler turn-off after track falls | 0.108 (ff) | 0.127 | 0.161 (ss) | ns | extracted (comparator load) |
-| Track falling to done | 20.5 (ff) | 26.0 | 37.3 (ss, -40 C) | ns | extracted (sequencer bench at tt and ff, conversion bench at ss) |
+| Track falling to done | 20.0 (ff) | 25.3 | 36.0 (ss, -40 C) | ns | extracted (sequencer bench at tt and ff, conversion bench at ss) |
+| Track falling to done, input CM 0.8 V and 1.0 V | | | 37.5 (ss, -40 C, 0.8 V) | ns | extracted (conversion bench at ss, Input common-mode range) |
 | Track falling to the capture edge | | 46.875 | | ns | three clock cycles |
 | eoc high | | 15.6 | | ns | one clock cycle |
 
@@ -197,19 +207,45 @@ commit 1c7dcd9.
 
 ## Comparator regeneration and timeout window
 
-The comparator regenerates with a time constant of 67 ps at tt, 232 ps at ss and 47 ps
+The comparator regenerates with a time constant of 64 ps at tt, 227 ps at ss and 44 ps
 at ff (the model's parameter bench, extracted comparator, in the sign-off run named
 above). At tt the regeneration bench (`signoff sim signoff/sar_adc.toml regeneration
---corner tt` on the redrawn comparator with the sequencer before its redesign as its load, extracted core, gates nothing) gave decisions of
-1.09, 1.25, 1.40 and 1.56 ns at 1 mV, 100 uV, 10 uV and 1 uV of input, a time constant
-of 67 ps.
+--corner tt`, low-Vt input row, extracted core, commit 4c4ca19; it gates nothing) gave
+decisions of 0.83, 0.97, 1.12 and 1.27 ns at 1 mV, 100 uV, 10 uV and 1 uV of input
+about its trip point, a time constant of 64 ps.
 
-A conversion ends 37.3 ns after track falls at ss, -40 C, and the control reads the bits
-46.875 ns after track falls, with dp/dn constrained to arrive by 45 ns. A decision may
-therefore take about 7 ns longer than usual, which only an input within a few fV of a
-threshold needs. Such a conversion is not lost: the control forces the unresolved bits
+A conversion ends 36.0 ns after track falls at ss, -40 C (37.5 ns with the input common
+mode at 0.8 V), and the control reads the bits 46.875 ns after track falls, with dp/dn
+constrained to arrive by 45 ns. A decision may therefore take about 7.5 ns longer than
+usual, which only an input within a few fV of a threshold needs. Such a conversion is not lost: the control forces the unresolved bits
 (the first to 1, the rest to 0), which is within 1 LSB of the input, and raises
 timeout with the code.
+
+## Input common-mode range
+
+The input's common mode may sit anywhere from 0.8 to 1.0 V (vcm +- 100 mV), the
+tolerance to which a host's driver commonly holds it. The comparator's input pair is
+low-Vt, so it keeps its overdrive at the low end: with a standard-Vt pair a conversion at
+ss, -40 C took 43.9 ns with the input at 0.8 V. The benches take the common mode as the
+parameter incm_v, and these rows of the sign-off run named above hold the range:
+
+| Figure | Input CM 0.8 V | 0.9 V (vcm) | 1.0 V | Limit | Source |
+|---|---|---|---|---|---|
+| Conversion time, ss, 1.71 V, -40 C (ns) | 37.5 | 36.0 | 36.1 | <= 40.3, no timeout | extracted |
+| Conversion time, ss, 1.71 V, 105 C (ns) | 34.5 | 33.9 | 34.1 | <= 40.3, no timeout | extracted |
+| 32 DC levels after an endpoint fit, ss, -40 C (LSB) | 0.58 | 0.79 | | <= 1 | extracted |
+| Sampler stress, tt / ss / ff (V) | | 1.922 / 1.928 / 1.931 | 1.851 / 1.870 / 1.931 | <= 1.95 | extracted (comparator load) |
+
+Every conversion of those runs finished, with no timeout. The limit of 40.3 ns is the
+conversion time measured at vcm when the core was first drawn, and holds the window to
+the capture edge at 46.9 ns. The sampler stress at 1.0 V is taken with each preset code
+of the sampling bench the one that its sample converts to: the bench's crossing codes
+push a top plate half a span beyond the input's range in hold, a state that no
+conversion reaches, and there read 2.02 / 2.03 / 2.01 V (`signoff sim
+signoff/sar_adc.toml sampling --at incm_v=1.0`, commit 4c4ca19). The common mode sets
+the comparator's own offset at nominal matching a little (-0.17, -0.36 and -1.02 mV at
+0.8, 0.9 and 1.0 V at ss, -40 C, bench comparator with its sequencer load,
+`--samples 0`), which stays a fixed offset of at most about 0.13 LSB.
 
 ## Reference, vcm, input and clock
 
@@ -217,7 +253,7 @@ timeout with the code.
 |---|---|
 | vrefp, vrefn | 1.425 V and 0.375 V (span 1.05 V about vcm), each from at most 20 ohm with 200 pF of decoupling on chip |
 | vcm | 0.9 V from at most 20 ohm with 200 pF of decoupling |
-| vinp, vinn | Common mode at vcm, each side from 100 ohm; each side loads the source with about 0.9 pF during the 15.6 ns track window |
+| vinp, vinn | Common mode within vcm +- 100 mV, each side from 100 ohm; each side loads the source with about 0.9 pF during the 15.6 ns track window |
 | clk | 64 MHz at 16 MS/s, 50 % duty cycle; track reaches the macro through a buffer with about 100 ps edges |
 | rst_n | Low for at least one clock cycle after the supply is up; track stays high while it is low |
 
@@ -233,7 +269,7 @@ its own buffer of track).
 At tt, 1.8 V, 27 C and 16 MS/s with a -1 dBFS sine near Nyquist. The macro's blocks were
 measured with an ammeter in each block's supply (bench power_blocks, `signoff sim
 signoff/sar_adc.toml power_blocks --corner tt` on the netlists and layout of commit
-62b5ce0, comparator and sequencer extracted, default xtrtol, 8 conversions). The control's power comes from OpenSTA at the tt
+4c4ca19, comparator and sequencer extracted, default xtrtol, 8 conversions). The control's power comes from OpenSTA at the tt
 Liberty on its routed netlist and parasitics, with the activity of its gate-level
 testbench (bench control_flow).
 
@@ -242,17 +278,17 @@ testbench (bench control_flow).
 | Samplers, both sides | 9.6 |
 | CDAC drivers | 27.1 |
 | References and vcm | 8.7 |
-| Comparator | 51.6 |
-| Sequencer, its own buffer of track included | 106.2 |
+| Comparator | 52.0 |
+| Sequencer, its own buffer of track included | 106.3 |
 | Bench track buffer | 2.4 |
-| Macro, as the power row counts it (bench power) | 205.7 |
+| Macro, as the power row counts it (bench power) | 206.1 |
 | Control (OpenSTA, track switching included) | 34.8 |
-| Macro with its control, track counted once | 238.1 |
+| Macro with its control, track counted once | 238.5 |
 
 The power row of the specification (at most 300 uW) holds the transistor macro and is
 met. The project's own rows ask at most 200 uW for the macro, to leave room for the
 drawn array, and at most 40 uW for the control. The control's row is met, and the
-macro's is pending at 205.7 uW. The sequencer and the comparator still draw most of the
+macro's is pending at 206.1 uW. The sequencer and the comparator still draw most of the
 macro's power, in their clock lanes and in the ready, outp and outn lanes. Track carries
 32 fF (the samplers' track buffers, the input of the sequencer's own buffer of track
 and the wire); the sequencer's buffer drives the clears of its bit rails and token
