@@ -361,5 +361,6 @@ which are not built yet.
        1.931 V. The earlier rows hold: conversion_time 36.0 and 33.9 ns, noise 0.71 to
        0.77 mV, comparator_systematic_offset 0.50 / 0.30 / 0.84 mV, power 206.1 uW
        against 205.7 before. The offset sigma reads 13.0 mV over the row's 20 samples
-       and 12.4 mV over 100 (10.7 mV over 100 with the standard-Vt row). Notes in
-       doc/notes.rst, Input common-mode range.
+       and 12.4 mV over 100 (10.7 mV over 100 with the standard-Vt row). At the
+       crossing ff, 1.71 V, 105 C the systematic offset reads 1.0 mV, at its limit
+       (doc/crossings.rst). Notes in doc/notes.rst, Input common-mode range.

@@ -509,8 +509,13 @@ xtrtol, unless a line names the schematic.
   0.26 mV to 0.50 / 0.30 / 0.84 mV (tt, ss, ff; sar_core bench comparator_offset, at
   most 1 mV). The schematic reads 0 at ff. Scratch edits of the extracted netlist at ff
   show how little asymmetry that takes: 0.017 fF more from clkc to din gave 1.4 mV,
-  0.046 fF more from din to vss 1.7 mV, and din's coupling to latchp set equal to dip's
-  to latchn 0.6 mV. The layout is left as drawn.
+  0.046 fF more from din to vss 1.7 mV, din's coupling to latchp set equal to dip's
+  to latchn 0.6 mV, and latchp's coupling to ready set equal to latchn's (0.052 fF
+  more) 0.18 mV. Most of it is the ready net: in the XOR's PMOS row ready's drain stubs
+  flank the latchn jumper, and latchp's jumper has vdd and rdpa beside it. At the
+  crossing ff, 1.71 V, 105 C the sar_core bench reads 1.0 mV, at its limit
+  (doc/crossings.rst). The layout is left as drawn: moving the latch jumpers out of the
+  XOR row takes a new track plan for that row.
 - The regeneration bench bisected its trip point within +-500 uV, and at tt the drawn
   low-Vt cell trips at -550 uV, so the bisection ended at its edge and the decisions
   were taken about the wrong point (two wrong, tau 27 ps). The bracket is now +-2 mV

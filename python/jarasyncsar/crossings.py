@@ -91,10 +91,21 @@ def run(out, names=None):
     return failed
 
 
+# Settings that a case itself makes. signoff sim runs a bench at the settings of every
+# row that reads it as well, and a line at other settings is not the case's.
+CASE_SETTINGS = ("temp", "vdd")
+
+
 def read_figures(text, bench, names):
-    """The named figures from the one line that signoff sim prints for the bench's run.
-    Other items may be ranges (first..last over a run), and are not read."""
-    lines = [line for line in text.splitlines() if re.match(rf"{bench} \S+( \S+)*: \w+=", line)]
+    """The named figures from the one line that signoff sim prints for the bench's run at
+    the case's own settings. Other items may be ranges (first..last over a run), and are
+    not read."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(rf"{bench} (\S+(?: \S+)*): \w+=", line)
+        if match and all(setting.split("=")[0] in CASE_SETTINGS
+                         for setting in match.group(1).split()[1:]):
+            lines.append(line)
     if len(lines) != 1:
         raise CrossingError(f"{bench}: {len(lines)} result lines, expected one")
     printed = {}

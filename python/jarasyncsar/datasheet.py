@@ -16,6 +16,7 @@ SOURCES = {
     "model": "model",
     "dac_weights": "extracted (comparator load)",
     "sampling": "extracted (comparator load)",
+    "sampling_input_cm": "extracted (comparator load)",
     "control_bench": "model (RTL)",
     "control_reset": "RTL",
     "control_flow": "routed control",

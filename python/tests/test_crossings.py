@@ -90,3 +90,12 @@ def test_rows_skip_sampled_and_stretch_rows(tmp_path):
         '[[spec]]\nname = "offset"\nfigure = "comparator.offset_mv"\nstretch = true\n'
     )
     assert crossings.rows([config]) == {"dac_weights.max_dnl_lsb": ("dnl", None, 0.5)}
+
+
+def test_lines_at_a_row_input_common_mode_are_not_the_case():
+    names = ["error_mv"]
+    text = ("sampling ss temp=-40.0: error_mv=0.45\n"
+            "sampling ss follow_codes=1 incm_v=1.0 temp=-40.0: error_mv=0.46\n")
+    assert read_figures(text, "sampling", names) == {"error_mv": 0.45}
+    with pytest.raises(CrossingError):
+        read_figures("sampling ss incm_v=1.0: error_mv=0.46\n", "sampling", names)

@@ -197,3 +197,19 @@ def test_simulate_without_signoff_exits_nonzero(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT, "--simulate"], capture_output=True, text=True,
                           cwd=tmp_path, env={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
+
+
+def test_input_common_mode_is_set_last(monkeypatch):
+    from jarasyncsar.dc_levels import with_input_common_mode
+    from jarasyncsar.model_params import SimulationError
+    deck = "title\n.param incm_v={vcm_v}\n.end\n"
+    monkeypatch.delenv("SIGNOFF_INCM_V", raising=False)
+    assert with_input_common_mode(deck) == deck
+    monkeypatch.setenv("SIGNOFF_INCM_V", "0.8")
+    assert with_input_common_mode(deck).splitlines()[-2:] == [".param incm_v=0.8", ".end"]
+    monkeypatch.setenv("SIGNOFF_INCM_V", "low")
+    with pytest.raises(SimulationError):
+        with_input_common_mode(deck)
+    monkeypatch.setenv("SIGNOFF_INCM_V", "0.8")
+    with pytest.raises(SimulationError):
+        with_input_common_mode("title\n.param incm_v={vcm_v}\n")

@@ -103,7 +103,9 @@ expects from the gain that the same run measures.
 
 The input's common mode may sit anywhere in vcm +- 100 mV (0.8 to 1.0 V). The benches
 take it as the parameter incm_v, vcm by default, and the three rows ending in
-_input_cm run it at the ends of that range. The comparator's input pair is low-Vt for
+_input_cm run it at the ends of that range through the benches dc_levels_input_cm,
+conversion_input_cm and sampling_input_cm, the same decks under names of their own, so
+that `make run` and a run of dc_levels, conversion or sampling alone stay at vcm. The comparator's input pair is low-Vt for
 it: with the standard-Vt pair the conversion at ss, -40 C took 43.9 ns at 0.8 V. The
 sampling bench's preset codes cross their samples after two of its windows, which at
 1.0 V parks a top plate at 2.0 V under the grounded switch gate (2.01 to 2.03 V of
@@ -124,13 +126,14 @@ the supply power of the comparator and the sequencer. The control draws 34.8 uW 
 so the converter with its control takes about 240 uW.
 
 `make fft` (`make fft CORNER=tt` and `make fft CORNER=ff`, eight runs of 16 conversions
-each, extracted core, default xtrtol, about 4.5 CPU-minutes a run, commit 62b5ce0) gave
-the records below; they gate nothing.
+each, extracted core, default xtrtol, about 4.5 CPU-minutes a run, commit 4c4ca19 with
+the low-Vt input row) gave the records below; they gate nothing. Commit 62b5ce0, with
+the standard-Vt row, gave 49.0 / 59.9 dB at tt and 48.7 / 60.7 dB at ff.
 
 | Corner | SNDR | SFDR | ENOB | Model at the same corner (SNDR, SFDR) |
 |---|---|---|---|---|
-| tt | 49.0 dB | 59.9 dB | 7.85 | 48.5 dB, 66.6 dB |
-| ff | 48.7 dB | 60.7 dB | 7.80 | 48.4 dB, 67.4 dB |
+| tt | 49.0 dB | 60.3 dB | 7.85 | 48.5 dB, 67.5 dB |
+| ff | 48.7 dB | 61.3 dB | 7.79 | 48.3 dB, 67.0 dB |
 
 ## Layout of the core
 

@@ -128,13 +128,13 @@ Other figures of the same run:
 | Sampler lag of the held sample at mid scale (ps) | 231 | 425 | 191 | extracted (comparator load) |
 | Sampler turn-off after track falls (ns) | 0.127 | 0.161 | 0.108 | extracted (comparator load) |
 | Loop with the comparator, track falling to done (ns) | 25.3 | 35.2 | 20.0 | extracted |
-| SNDR, interleaved 128-point transistor record (dB) | 49.0 | | 48.7 | extracted |
+| SNDR, interleaved 128-point transistor record (dB) | 49.0 | | 48.7 | extracted (make fft) |
 
 The reference span of 1.05 V gives at least 2 Vpp at every corner with each top plate
 at its 27 fF budget, so the end levels of dc_levels no longer clip. The endpoint fit
 then leaves the quantization of the other levels, which is why dc_levels reads 0.58 to
 0.79 LSB on codes that are otherwise ideal to within a code. The transistor records
-come from `make fft` at tt and ff on commit 62b5ce0 (README, Results), not from the
+come from `make fft` at tt and ff on commit 4c4ca19 (README, Results), not from the
 sign-off run.
 
 The Source column says what was simulated. Only the comparator and the sequencer are
@@ -311,12 +311,9 @@ is the 128-point record of `make fft CORNER=tt`: eight runs of the whole convert
 (extracted core), each 16 conversions of a -1 dBFS sine of 63 cycles in 128 samples
 (7.875 MHz), with input phases shifted by 16 samples and interleaved. The conversion
 waveforms are the first reported conversion of bench waveforms, 1/8 LSB above mid
-scale, at ss, -40 C, 1.71 V, extracted core. The commands are those of `make plots`,
-run on commit 27418ed for the DNL and INL plot and the conversion waveforms and on
-commit 1c7dcd9 for the model's spectrum, and `make fft` on commit 62b5ce0 at the
-default xtrtol for the transistor spectrum. The DNL plot and the conversion waveforms
-predate the sequencer's own buffer of track and the shorter dac_weights steps, which
-move their figures by less than 0.001 LSB and about 0.2 ns.
+scale, at ss, -40 C, 1.71 V, extracted core. Every plot comes from `make plots` and
+`make fft CORNER=tt` on commit 4c4ca19 (low-Vt comparator input row), at the default
+xtrtol.
 
 ## Layout
 
