@@ -208,8 +208,9 @@ extracted from their layouts unless marked otherwise.
        machine is more or less loaded, because the control's ``d_cosim`` makes ngspice
        take about 2.5 times as many timepoints. xtrtol 4 took a third off and then
        proved to decide codes wrongly at ff (R18), so every deck keeps the default, and
-       the run takes 5.9 CPU-minutes pinned to one core; the row stands in the pending
-       list with that figure.
+       the run takes 5.9 CPU-minutes pinned to one core (commit 62b5ce0); a day later
+       the same machine took 10.9 for commit e34b6b5 and 12.0 for the commit before its
+       low-Vt input row. The row stands in the pending list with those figures.
      - ``make run`` on a clean clone and ``signoff sim signoff/sar_adc.toml dc_levels
        --corner tt``; row ``cpu_32_conversions`` of signoff/pending.
 

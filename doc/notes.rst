@@ -530,6 +530,17 @@ xtrtol, unless a line names the schematic.
   and the stress reads 1.851, 1.870 and 1.931 V. Row sampler_stress_input_cm runs the
   bench so; the rows at vcm keep the crossing codes, under which the bench reads
   1.92 to 1.93 V.
+- The first rows of the range read the dc_levels, conversion and sampling benches
+  themselves, and signoff sim runs a bench at the settings of every row that reads it,
+  so ``make run`` ran the 32 levels at 0.8 V as well as at vcm, and the crossings ran
+  the sampling bench twice a case. The rows now read benches of their own names
+  (dc_levels_input_cm, conversion_input_cm, sampling_input_cm) with the same decks.
+- The 32-conversion run of ``make run``, pinned to one core with nothing else running,
+  took 656 CPU-seconds for the transistors, against 354 a day earlier on commit
+  62b5ce0. The same run of commit 43d838b, before the low-Vt input row, took 718
+  CPU-seconds that day, and the conversion bench at tt took 4 min 27 s and 4 min 28 s
+  of one core with the standard-Vt and the low-Vt row, run side by side on two cores:
+  the machine had slowed, not the circuit.
 
 Records
 -------

@@ -249,7 +249,7 @@ make run      # draws the core, then the whole converter at typical on the 32 DC
 bash .ci/run  # the tests: installs what they use, builds, runs pytest and both sign-off runs, prints signoff/pending
 ```
 
-`make run` takes about five minutes of one core. It prints each conversion as the
+`make run` takes 6 to 12 minutes of one core, as the machine's speed goes. It prints each conversion as the
 control reports it, then a table of the 32 levels (differential input in mV, code, ideal
 code, the error in LSB after the endpoint fit and the model's code) and the figures of
 the dc_levels bench, with max_error_lsb held to 1 LSB by the rows function_typical and
@@ -287,8 +287,10 @@ single decisions (12 to 13 CPU-seconds a mismatch sample against 25 for the ramp
 dac_weights holds each bit only as long as its plateau needs, and each planted fault
 aims at the shortest bench that catches it. A 32-conversion whole-converter run
 (`make run`, pinned to one core with nothing else running) took 354 CPU-seconds for
-the transistors and 37 for the model's block decks, against a 4 CPU-minute target
-(pending row cpu_32_conversions). The control's d_cosim makes ngspice take about
+the transistors and 37 for the model's block decks on commit 62b5ce0, and 656 and 45
+on commit e34b6b5 a day later, when the same run of the commit before the low-Vt input
+row took 718 CPU-seconds; the machine, not the design, had slowed. The target is
+4 CPU-minutes (pending row cpu_32_conversions). The control's d_cosim makes ngspice take about
 2.5 times as many timepoints, and a looser xtrtol decides codes wrongly (doc/notes.rst,
 Whole converter). The model's parameter bench takes 2.5 to 3 CPU-minutes a corner for
 the model row, and a block deck 10 seconds to 2 minutes of one core.
