@@ -338,8 +338,9 @@ which are not built yet.
        from its shortest bench.
      - ``time taskset -c 0,1 bash .ci/run`` on a clean clone of commit 62b5ce0: 48.3
        minutes and 86.6 CPU-minutes; of commit 4c4ca19, with the rows of the input
-       common-mode range: 56.4 minutes and 104.4 CPU-minutes, with the per-check times
-       of report.json in the README (Running it).
+       common-mode range: 56.4 minutes and 104.4 CPU-minutes; of commit 9c9d625, the
+       same circuits and rows: 47.5 minutes and 87.1 CPU-minutes, with the per-check
+       times of report.json in the README (Running it).
    * - R24
      - An input common mode below vcm stalls the loop at the slow, cold corner: with the
        input at vcm - 100 mV the extracted converter of commit 9c97135 at ss, -40 C,

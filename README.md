@@ -44,7 +44,8 @@ commit 4c4ca19, pinned to two cores (`signoff run signoff/sar_core.toml` and `si
 run signoff/sar_adc.toml`). Every deck keeps ngspice's default tolerances. sar_core ends
 in `SIGNOFF PASS`. sar_adc ends in `SIGNOFF OPEN`, because the project's row power_macro
 is missed and stands in signoff/pending with its attempts; every row of the
-specification is met.
+specification is met. The same runs on commit 9c9d625, with the same circuits and decks,
+gave every row the same figure to the digits that the datasheet prints.
 In every bench the comparator and the sequencer are simulated as Magic extracts them
 from layout/core.tcl (capacitance only), and the sampler and the CDAC from their
 schematics, since only the core is drawn. "Extracted" marks such a run, "model" the
@@ -266,17 +267,20 @@ tables` (gm/ID, switch resistance and gate-delay tables from ngspice sweeps, and
 error budget), `make stimulus` (regenerates the bench stimulus files), `make test`
 (pytest alone).
 
-The clean-clone `.ci/run` of commit 4c4ca19, pinned to two cores with nothing else
-running (`time taskset -c 0,1 bash .ci/run`, empty HOME), took 56.4 minutes and
-104.4 CPU-minutes (user 103.3, system 1.1), against 48.3 minutes and 86.6 CPU-minutes
-for commit 62b5ce0 before the rows of the input common-mode range (four conversion
-runs, three sampling runs and one DC-level run at ss). The checks took, from each
-report.json (wall seconds):
+The clean-clone `.ci/run` of commit 9c9d625, pinned to two cores with nothing else
+running (`time taskset -c 0,1 bash .ci/run`, empty HOME), took 47.5 minutes and
+87.1 CPU-minutes (user 86.0, system 1.1). The same run of commit 4c4ca19, with the same
+circuits and rows, took 56.4 minutes and 104.4 CPU-minutes a day earlier on a slower
+machine, and that of commit 62b5ce0, before the rows of the input common-mode range
+(four conversion runs, three sampling runs and one DC-level run at ss), 48.3 minutes
+and 86.6 CPU-minutes. The checks took, from each report.json (wall seconds):
 
-| Configuration | lock | drc | lvs | pex | spec | faults |
-|---|---|---|---|---|---|---|
-| sar_core | 0.0 | 15.8 | 4.4 | 4.3 | 70.0 | 29.9 |
-| sar_adc | 0.0 | | | | 2946.1 | 321.8 |
+| Configuration | Commit | lock | drc | lvs | pex | spec | faults |
+|---|---|---|---|---|---|---|---|
+| sar_core | 9c9d625 | 0.0 | 14.2 | 5.1 | 5.1 | 61.4 | 27.4 |
+| sar_adc | 9c9d625 | 0.0 | | | | 2462.0 | 280.1 |
+| sar_core | 4c4ca19 | 0.0 | 15.8 | 4.4 | 4.3 | 70.0 | 29.9 |
+| sar_adc | 4c4ca19 | 0.0 | | | | 2946.1 | 321.8 |
 
 The rest, about 3 minutes, is the layout, the sizing tables and pytest. `make check`
 gives signoff two workers a core, so that the long whole-converter runs start early.

@@ -70,9 +70,11 @@ the slow corner's other temperature name it.
 ## Performance
 
 Every row of the specification and of the project, from the sign-off run that `.ci/run`
-made on a clean clone of commit 4c4ca19, pinned to two cores (`signoff run
+made on a clean clone of commit 9c9d625, pinned to two cores (`signoff run
 signoff/sar_adc.toml`; the table is typed by python/jarasyncsar/datasheet.py from that
-run's spec/values.csv). Every whole-converter run keeps ngspice's default tolerances.
+run's spec/values.csv). Each row's figure in it equals, to the digits printed, that
+of the same run on commit 4c4ca19, which has the same circuits and decks, and which the
+text below names. Every whole-converter run keeps ngspice's default tolerances.
 Min and max are over the corners or samples in the Conditions column, and Typ is the tt
 value; a row held at one other corner gives its figure as Max. The control's rows come
 from one run each, with no corner. "Input CM" is the input's common mode where a row
@@ -111,9 +113,9 @@ and so is the stretch row rate_25msps.
 | sampling_error_slow | sampling.error_mv | ss at -40 C, ss at 105 C | 0.4485 |  | 0.4577 | <= 2.2 | mV | extracted (comparator load) |
 | sampler_stress | sampling.stress_peak_v | tt, ss, ff | 1.922 | 1.922 | 1.931 | <= 1.95 | V | extracted (comparator load) |
 | full_scale | model.full_scale_v | tt, ss, ff | 2.013 | 2.03 | 2.043 | >= 2 | V | model |
-| conversion_input_cm | conversion.time_ns | ss at -40 C, input CM 0.8 V; ss at 105 C, input CM 0.8 V; ss at -40 C, input CM 1 V; ss at 105 C, input CM 1 V | 34.11 |  | 37.55 | <= 40.3 | ns | extracted |
-| sampler_stress_input_cm | sampling.stress_peak_v | tt, codes as converted, input CM 1 V; ss, codes as converted, input CM 1 V; ff, codes as converted, input CM 1 V | 1.851 | 1.851 | 1.931 | <= 1.95 | V | extracted (comparator load) |
-| dc_levels_input_cm | dc_levels.max_error_lsb | ss, input CM 0.8 V |  |  | 0.5765 | <= 1 | LSB | extracted |
+| conversion_input_cm | conversion_input_cm.time_ns | ss at -40 C, input CM 0.8 V; ss at 105 C, input CM 0.8 V; ss at -40 C, input CM 1 V; ss at 105 C, input CM 1 V | 34.11 |  | 37.55 | <= 40.3 | ns | extracted |
+| sampler_stress_input_cm | sampling_input_cm.stress_peak_v | tt, codes as converted, input CM 1 V; ss, codes as converted, input CM 1 V; ff, codes as converted, input CM 1 V | 1.851 | 1.851 | 1.931 | <= 1.95 | V | extracted (comparator load) |
+| dc_levels_input_cm | dc_levels_input_cm.max_error_lsb | ss, input CM 0.8 V |  |  | 0.5765 | <= 1 | LSB | extracted |
 | control_gate_level | control_flow.gate_level_failures | one run |  | 0 |  | <= 0 | failures | routed control |
 | control_power | control_flow.power_uw | one run |  | 34.8 |  | <= 40 | uW | routed control |
 | power_macro | power.power_uw | tt |  | 206.1 |  | <= 200 | uW | extracted |
