@@ -190,13 +190,15 @@ sampler_stress_input_cm in each case; the table reads only the case's own run.
 Findings
 --------
 
-Every figure that a row holds is met in every case. The sampler's largest device
-voltage is 1.942 V at fast and cold against the 1.95 V of ``sampler_stress``. In the
-schematic runs of the first crossings it was 1.963 V there: the bench's track buffer
-kicked the sampler's track input 73 mV above vdd, because in the sampling bench it
-drove only the two samplers, about 6 fF. The converter's track net also carries the
-sequencer's own buffer of track and the wire (32 fF), and the sampling bench loads its
-track net with them.
+Every figure that a row holds is met in every case. The sampler's largest gate-to-source
+or gate-to-drain voltage is 1.942 V at fast and cold against the 1.95 V of
+``sampler_stress``. The drain-to-source voltage of the gate-discharge cascode is not
+counted in it and was not taken in the crossings (the datasheet, Performance, gives it
+at the locked corners). In the schematic runs of the first crossings the sampler's
+figure was 1.963 V at fast and cold: the bench's track buffer kicked the sampler's track
+input 73 mV above vdd, because in the sampling bench it drove only the two samplers,
+about 6 fF. The converter's track net also carries the sequencer's own buffer of track
+and the wire (32 fF), and the sampling bench loads its track net with them.
 
 The noise estimate is highest at ff, 1.71 V and 105 C, 0.80 mV against the 1.5 mV of
 ``noise`` (0.77 mV at the locked ff corner).

@@ -77,8 +77,12 @@ First review
      - The sampler devices see 2.2 to 2.7 V at turn-on with a full-scale step.
      - moderate
      - The switches close before the bottom plates return to vcm, the boost is bounded,
-       and the sampling bench prints the peak device voltage and the time above 1.95 V.
+       and the sampling bench prints the largest gate-to-source or gate-to-drain voltage
+       and the time above 1.95 V.
      - Bench ``sampling`` at ff (1.89 V, 105 C), both steps; figures on the datasheet.
+       The gate-discharge cascode's drain-to-source voltage is not counted. It exceeds
+       1.95 V for tens of picoseconds at each turn-off at ss, and at tt with the input
+       common mode at 1.0 V. The datasheet (Performance) gives its peaks and durations.
    * - R9
      - The vcm switches were in no budget, and a standard-Vt switch is nearly off at ss,
        -40 C.

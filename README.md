@@ -78,13 +78,13 @@ doc/datasheet.md has every row with its minimum, typical and maximum.
 | clkc_after_switch_off (project row) | 0 | 0 at ss, -40 C and 105 C | extracted |
 | reset_clears_rails (project row) | 0 | 0 at tt, ss, ff | extracted |
 | sampling_error_slow (project row) | <= 2.2 mV | 0.45 (ss, -40 C), 0.46 (ss, 105 C) mV | extracted (comparator load) |
-| sampler_stress (project row) | <= 1.95 V | 1.922 (tt), 1.928 (ss), 1.931 (ff) V | extracted (comparator load) |
+| sampler_stress (project row), largest gate-to-source or gate-to-drain voltage of a sampler device | <= 1.95 V | 1.922 (tt), 1.928 (ss), 1.931 (ff) V | extracted (comparator load) |
 | full_scale (project row) | >= 2 V | 2.030 (tt), 2.043 (ss), 2.013 (ff) V | model's weights deck, extracted |
 | control_gate_level (project row) | 0 failures | 0 | routed, unit cell delays |
 | control_power (project row) | <= 40 uW | 34.8 uW | routed |
 | conversion_input_cm (project row), input CM 0.8 and 1.0 V, ss | <= 40.3 ns, no timeout | 37.5 / 36.1 ns (-40 C), 34.5 / 34.1 ns (105 C) | extracted |
 | dc_levels_input_cm (project row), input CM 0.8 V, ss, -40 C | <= 1 LSB | 0.58 LSB | extracted |
-| sampler_stress_input_cm (project row), input CM 1.0 V, codes as converted | <= 1.95 V | 1.851 (tt), 1.870 (ss), 1.931 (ff) V | extracted (comparator load) |
+| sampler_stress_input_cm (project row), the same voltage at input CM 1.0 V, codes as converted | <= 1.95 V | 1.851 (tt), 1.870 (ss), 1.931 (ff) V | extracted (comparator load) |
 | power_macro (project row) | <= 200 uW | 206.1 uW (tt), missed | extracted |
 | comparator_systematic_offset (sar_core) | <= 1 mV | 0.50 (tt), 0.30 (ss), 0.84 (ff) mV, nominal matching | extracted |
 | sequencer_order (sar_core) | 0 | 0 at tt, ss, ff | extracted |
@@ -95,6 +95,11 @@ sampling_error_slow, sampler_switch_minimum_width (the sampling switch drawn at
 0.42 um) by sndr, and forced_bit_zero (the first unresolved bit forced to 0) by
 control_bench; in sar_core the layout fault latch_node_detour by
 comparator_systematic_offset.
+
+Sampler stress is the largest gate-to-source or gate-to-drain voltage of a sampler
+device. The drain-to-source voltage of the gate-discharge cascode is not counted, and
+it exceeds 1.95 V for tens of picoseconds at each turn-off at ss, and at tt with the
+input common mode at 1.0 V. The datasheet (Performance) gives its peaks and durations.
 
 With full scale above 2 Vpp the levels at the middles of codes 0 and 255 read 1 and 254
 or 2 and 253, and the endpoint fit leaves the quantization of the other levels, so

@@ -39,7 +39,7 @@ is synthesised with the host chip's logic and placed beside the macro.
 | Pin | Block | Direction | Description |
 |---|---|---|---|
 | vinp, vinn | sar_adc | analog in | Differential input, common mode vcm +- 100 mV |
-| vrefp, vrefn | sar_adc | analog in | References, vcm +- 0.5175 V |
+| vrefp, vrefn | sar_adc | analog in | References, vcm +- 0.525 V |
 | vcm | sar_adc | analog in | Common mode, 0.9 V |
 | track | sar_adc, sar_ctrl | in, out | High: sample; falling edge starts the conversion |
 | dp[7:0], dn[7:0] | sar_adc, sar_ctrl | out, in | Dual-rail bits; dp[k] high means bit k is 1, both low means unresolved |
@@ -60,7 +60,7 @@ is synthesised with the host chip's logic and placed beside the macro.
 | Common mode vcm | | 0.9 | | V |
 | Input common mode, (vinp + vinn) / 2 | 0.8 | 0.9 | 1.0 | V |
 | Reference span vrefp - vrefn | | 1.05 | | V |
-| Clock clk | 0.167 | 64 | 100 (stretch) | MHz |
+| Clock clk | 0.167 | 64 | 100 (stretch, tt only) | MHz |
 | Input, differential | -1 | | +1 | V |
 
 The corners of every figure below are tt (1.8 V, 27 C), ss (1.71 V, -40 C, resistors
@@ -149,6 +149,25 @@ simulation of the control, and "routed control" its routed netlist with the
 parasitics that the stock flow extracts. Noise is an estimate from .noise, because
 ngspice devices are silent in a transient.
 
+Sampler stress (rows sampler_stress and sampler_stress_input_cm) is the largest
+gate-to-source or gate-to-drain voltage of a sampler device. The drain-to-source voltage
+of the gate-discharge cascode is not counted, and it exceeds 1.95 V for tens of
+picoseconds at each turn-off at ss, and at tt with the input common mode at 1.0 V. As
+track falls, the off device pulls the cascode's source to vss faster than the boosted
+gate discharges through it. The excess was seen in the sampler whose input sits at the
+top of the range after the benches' full-scale steps, and inputs between the ends were
+not run. The sampling benches at each corner on commit 1d37fcc, with each sampler's gate
+minus gateoff written out from the deck that `signoff sim` left (sampler and CDAC
+schematics, comparator extracted, the deck's 50 ps maximum step), give:
+
+| Cascode drain to source, peak and time above 1.95 V at each turn-off | tt | ss | ff |
+|---|---|---|---|
+| Input CM 0.9 V (vcm), crossing codes, bench sampling | 1.949 V | 2.049 V, 30 ps | 1.797 V |
+| Input CM 1.0 V, codes as converted, bench sampling_input_cm | 2.039 V, 12 to 23 ps | 2.149 V, 30 to 47 ps | 1.881 V |
+
+With a 5 ps maximum step the ss figure at 1.0 V reads 2.18 V, above 1.95 V for 35 ps at
+each turn-off.
+
 ## Conversion timing
 
 ```
@@ -171,7 +190,7 @@ eoc is high. eoc stays low for the first conversion after reset release.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Clock frequency, 4 fs | 0.167 | 64 | 100 | MHz | |
+| Clock frequency, 4 fs | 0.167 | 64 | 100 (stretch, tt only) | MHz | |
 | Track window, one clock cycle | | 15.6 | | ns | at 64 MHz |
 | Sampler turn-off after track falls | 0.108 (ff) | 0.127 | 0.161 (ss) | ns | extracted (comparator load) |
 | Track falling to done | 20.0 (ff) | 25.3 | 36.0 (ss, -40 C) | ns | extracted (sequencer bench at tt and ff, conversion bench at ss) |
@@ -180,8 +199,9 @@ eoc is high. eoc stays low for the first conversion after reset release.
 | eoc high | | 15.6 | | ns | one clock cycle |
 
 At 25 MS/s (100 MHz clock) the window is 10 ns and the capture edge comes 30 ns after
-track falls; the stretch row rate_25msps reads 0.58 LSB at tt on the 32 DC levels, and
-the other corners were not run there.
+track falls. The stretch row rate_25msps reads 0.58 LSB at tt on the 32 DC levels. At
+ss the conversion does not finish by the capture edge at 25 MS/s (36.0 ns at -40 C and
+33.9 ns at 105 C, row conversion_time), so codes are forced and timeout is raised.
 
 ## Lowest sample rate
 
@@ -236,7 +256,7 @@ parameter incm_v, and these rows of the sign-off run named above hold the range:
 | Conversion time, ss, 1.71 V, -40 C (ns) | 37.5 | 36.0 | 36.1 | <= 40.3, no timeout | extracted |
 | Conversion time, ss, 1.71 V, 105 C (ns) | 34.5 | 33.9 | 34.1 | <= 40.3, no timeout | extracted |
 | 32 DC levels after an endpoint fit, ss, -40 C (LSB) | 0.58 | 0.79 | | <= 1 | extracted |
-| Sampler stress, tt / ss / ff (V) | | 1.922 / 1.928 / 1.931 | 1.851 / 1.870 / 1.931 | <= 1.95 | extracted (comparator load) |
+| Sampler stress (largest gate-to-source or gate-to-drain voltage), tt / ss / ff (V) | | 1.922 / 1.928 / 1.931 | 1.851 / 1.870 / 1.931 | <= 1.95 | extracted (comparator load) |
 
 Every conversion of those runs finished, with no timeout. The limit of 40.3 ns is the
 conversion time measured at vcm when the core was first drawn, and holds the window to
