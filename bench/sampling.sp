@@ -142,9 +142,9 @@ echo "turnoff_ns = $&turnoff_ns"
 * Largest gate-to-source or gate-to-drain voltage of any device of either sampler,
 * and the time that any of them spends above 1.95 V. Gate to bulk is printed apart:
 * the switch and the plate input device have their bulk on vss and their channel at
-* vin, so their oxide sees gate to channel. Drain to source is not taken: the
-* gate-discharge cascode sees more than 1.95 V for tens of picoseconds at turn-off at
-* ss, as the off device pulls its source down faster than the gate discharges.
+* vin, so their oxide sees gate to channel. Drain to source is not taken, so the
+* gate-discharge cascode's excess at turn-off, as the off device pulls its source down
+* faster than the gate discharges, is outside this figure.
 let vdd_v = v(vdd)
 let vss_v = 0 * vdd_v
 let over = 0 * vdd_v
